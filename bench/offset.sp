@@ -1,0 +1,67 @@
+arasha offset: zero input, three periods per channel, mismatch on
+.option num_threads=1 reltol=1e-4 method=gear
+.include spice/arasha_core.spice
+.include spice/arasha.spice
+.param vcmin=0.3 tclk=3.125n
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vssa vssa 0 0
+vssd vssd 0 0
+
+vclk clks 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
+rclk clks clk 50
+vrst rsts 0 pulse(0 {vdd} 1.5n 100p 100p 1 2)
+rrst rsts rst_n 1k
+ven ens 0 {vdd}
+ren ens en 1k
+
+vinp sinp 0 {vcmin}
+vinn sinn 0 {vcmin}
+rinp sinp inp 50
+rinn sinn inn 50
+
+xdut inp inn clk rst_n en out1p out1n out2p out2n ch1 ch2 vdda vssa vddd vssd arasha
+
+xc1p out1p vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
+xc1n out1n vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
+xc2p out2p vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
+xc2n out2n vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
+cch1 ch1 vssd 50f
+cch2 ch2 vssd 50f
+
+.control
+op
+let vsup = v(vdda)
+let vbp0 = v(xdut.xcore.vbp)
+let vcm0 = (v(xdut.outp) + v(xdut.outn))/2
+let idd0 = -vdda#branch
+if (vbp0 > 0.2) & (vbp0 < vsup - 0.5) & (vcm0 > 0.3) & (vcm0 < 1.0) & (idd0 > 1m)
+  echo "operating point: vbp $&vbp0 V, opamp output common mode $&vcm0 V, vdda current $&idd0 A"
+else
+  echo "not biased: vbp $&vbp0 V, opamp output common mode $&vcm0 V, vdda current $&idd0 A"
+  quit 1
+end
+
+save v(out1p) v(out1n) v(out2p) v(out2n) v(xdut.ph3) v(xdut.xcore.vbp) v(xdut.outp) v(xdut.outn) vdda#branch
+tran 20p 170n 0 20p
+let d1 = v(out1p) - v(out1n)
+let d2 = v(out2p) - v(out2n)
+meas tran tp0 when v(xdut.ph3)=0.9 rise=1
+let sum1 = 0
+let sum2 = 0
+let k = 0
+while k < 3
+  let t1 = tp0 + 2*k*25n + 32.8125n
+  let t2 = t1 + 25n
+  meas tran s1 find d1 at=$&t1
+  meas tran s2 find d2 at=$&t2
+  let sum1 = sum1 + s1
+  let sum2 = sum2 + s2
+  let k = k + 1
+end
+let channel_offset_mv = 1e3*abs(sum1 - sum2)/3
+echo "channel 1 mean $&sum1 V/3, channel 2 mean $&sum2 V/3"
+echo "channel_offset_mv = $&channel_offset_mv"
+.endc
+.end

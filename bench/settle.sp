@@ -1,0 +1,86 @@
+arasha settle: a full-scale edge through mid-scale at the sampling instant, normal hold against a tenfold hold
+.option num_threads=1 reltol=1e-4 method=gear
+.include spice/arasha_core.spice
+.include spice/arasha.spice
+.param vcmin=0.3 tclk=3.125n
+* sampling instant of period 4, and the edge at 63 mV/ns differential through it
+.param tsample=112.85n slope=63e6 span=1.1
+.param tramp={span/slope}
+.param t1={tsample-tramp/2} t2={tsample+tramp/2}
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vssa vssa 0 0
+vssd vssd 0 0
+
+vclk clks 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
+rclka clks clka 50
+* copy b: the clock stops low for 27 cycles inside the hold, after the edge of state 5
+vgate gate 0 pwl(0 1 120.5n 1 120.51n 0 205.5n 0 205.51n 1)
+bclkb clkbs 0 v = v(clks)*v(gate)
+rclkb clkbs clkb 50
+vrst rsts 0 pulse(0 {vdd} 1.5n 100p 100p 1 2)
+rrst rsts rst_n 1k
+ven ens 0 {vdd}
+ren ens en 1k
+
+vinp sinp 0 pwl(0 {vcmin-span/4} {t1} {vcmin-span/4} {t2} {vcmin+span/4})
+vinn sinn 0 pwl(0 {vcmin+span/4} {t1} {vcmin+span/4} {t2} {vcmin-span/4})
+rinp sinp inp 50
+rinn sinn inn 50
+
+xa inp inn clka rst_n en a1p a1n a2p a2n ach1 ach2 vdda vssa vddd vssd arasha
+xb inp inn clkb rst_n en b1p b1n b2p b2n bch1 bch2 vdda vssa vddd vssd arasha
+
+xca1p a1p vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
+xca1n a1n vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
+xca2p a2p vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
+xca2n a2n vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
+xcb1p b1p vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
+xcb1n b1n vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
+xcb2p b2p vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
+xcb2n b2n vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
+cach1 ach1 vssd 50f
+cach2 ach2 vssd 50f
+cbch1 bch1 vssd 50f
+cbch2 bch2 vssd 50f
+
+.control
+op
+let vsup = v(vdda)
+let vbp0 = v(xa.xcore.vbp)
+let vcm0 = (v(xa.outp) + v(xa.outn))/2
+let idd0 = -vdda#branch
+if (vbp0 > 0.2) & (vbp0 < vsup - 0.5) & (vcm0 > 0.3) & (vcm0 < 1.0) & (idd0 > 2m)
+  echo "operating point: vbp $&vbp0 V, opamp output common mode $&vcm0 V, vdda current $&idd0 A"
+else
+  echo "not biased: vbp $&vbp0 V, opamp output common mode $&vcm0 V, vdda current $&idd0 A"
+  quit 1
+end
+
+save v(a1p) v(a1n) v(b1p) v(b1n) v(xa.ph3) v(xb.ph3) v(xa.ph1) v(xa.vop) v(xa.von) v(xb.vop) v(xb.von)
++ v(xa.xcore.vbp) v(xa.outp) v(xa.outn) vdda#branch
+tran 20p 232n 0 20p
+let da = v(a1p) - v(a1n)
+let db = v(b1p) - v(b1n)
+
+* both copies must have sampled in period 4 and closed channel 1 where planned
+meas tran tsa when v(xa.ph1)=0.9 fall=5
+meas tran tca when v(xa.ph3)=0.9 fall=3
+meas tran tcb when v(xb.ph3)=0.9 fall=3
+let lag = tcb - tca
+echo "sampling edge of period 4 at $&tsa s, planned near 112.85 ns"
+echo "channel 1 opened at $&tca s (normal) and $&tcb s (tenfold hold), $&lag s apart"
+if (abs(lag - 84.375n) > 1n) | (abs(tsa - 112.85n) > 1.5n)
+  echo "clock plan missed: no figure"
+  quit 1
+end
+let tra = tca + 8n
+let trb = tcb + 8n
+meas tran va find da at=$&tra
+meas tran vb find db at=$&trb
+let hold_error_pct = 100*abs(va - vb)/1.0
+echo "held sample $&va V, after a tenfold hold $&vb V"
+echo "hold_error_pct = $&hold_error_pct"
+.endc
+.end

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and
+were given only the requirements and the plan. They worked concrete cases
+through it and reported faults that they could show. A second reading of the
+plan added the start-up case SR1. The table keeps each failing case, the fix,
+and the bench or run that covers it. A bench named here is a deck under
+``bench/`` registered in ``signoff/arasha.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR1
+     - At ss, -40 C and 1.71 V, plain transmission gates on the signal nodes
+       have a dead band in mid-swing, and S_in's resistance varies about 5:1
+       over the swing (HD3 near -60 dBc from the sampling path alone).
+     - serious
+     - Every signal switch is a bootstrapped NMOS switch. The opamp has a
+       PMOS input, so vcmi and vcmo sit low enough for single
+       nfet_01v8_lvt switches.
+     - ``switches`` bench (on-resistance of each switch over 0.55 to 1.45 V,
+       rows ``switch_ron_*``) at every corner, and the ``tone`` bench.
+   * - DR2
+     - A pfet_01v8 follower at 0.45 V input common mode leaves its current
+       source 0.1 V at the positive peak, so the follower's current follows
+       the signal.
+     - serious
+     - pfet_01v8_lvt follower in its own n-well, 0.30 V input common mode.
+     - ``buffer`` bench (rows ``buffer_headroom`` and ``buffer_gain``) at
+       every corner.
+   * - DR3
+     - A settled full-scale step leaves a residue of about 2 mV, so a step
+       bench would pass a loop three times slower than planned.
+     - serious
+     - The ``settle`` bench drives a 63 mV/ns differential edge that crosses
+       mid-scale at the sampling instant.
+     - ``settle`` bench at every corner. A copy with the opamp tail cut is
+       recorded in ``doc/hold_error.rst``.
+   * - DR4
+     - 1.05 Vpp into a follower gain of 0.95 gives under 1.0 Vpp.
+     - serious
+     - 1.1 Vpp differential drive, out_vppd from the fitted fundamental.
+     - ``tone`` bench, row ``output_swing``.
+   * - DR5
+     - The CPU budget left out the planted faults.
+     - serious
+     - Faults aim at short benches (start-up, loop, model, logic, layout).
+     - Whole ``signoff run`` timed bench by bench, times in the README.
+   * - DR6
+     - Transmission-gate channel switches leave a signal-dependent charge
+       on the load, with HD3 near -65 dBc at ss_cold.
+     - serious
+     - Bootstrapped channel switches. ch1 and ch2 fall first for
+       bottom-plate sampling in the sub-ADC.
+     - ``switches`` bench prints the injected charge and its span, the
+       ``tone`` bench prints HD3 and the charge at the corner.
+   * - DR7
+     - A model with the buffer's cubic term alone misses the SFDR of the
+       transistors by 3.9 dB.
+     - serious
+     - Gain, offset and cubic term of each channel come from a slow ramp
+       through the whole SHA.
+     - Model bench, not built yet (listed in ``signoff/pending``).
+   * - DR8
+     - A start-up bench with the clock running costs about 70 CPU minutes.
+     - serious
+     - The ``startup`` bench holds the phases static.
+     - ``startup`` bench CPU time in the README.
+   * - DR9
+     - A re-enable could resume in a hold state on drifted charge.
+     - minor
+     - The counter is held at the idle state while en is low or rst_n is
+       asserted. The plan named state 7 for it, but the state after 7 is 8,
+       the first state of channel 2, so the idle state is 15, the last step
+       of channel 2, where every phase is low too.
+     - ``phases`` bench at transistor level. The logic bench with the case
+       of en falling in each of the 16 states is not built yet (listed).
+   * - SR1
+     - A start-up circuit that leaves the reference dead, or starts it after
+       15 us, reads the same at 1 us and at 10 us, so a bench that takes its
+       final value at 10 us passes it.
+     - serious
+     - The ``startup`` bench takes its final values from the biased operating
+       point at the same corner and supply, checks that operating point's
+       reference current against the constant-gm design value, and fails
+       when the 10 us reading differs from it.
+     - ``startup`` bench at every corner, and the planted fault
+       ``tests/faults/bias_startup.patch``.

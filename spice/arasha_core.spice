@@ -1,0 +1,6 @@
+* arasha_core: opamp, cmfb and bias, the drawn core
+.subckt arasha_core inp inn outp outn eq en vcmi vbuf vdda vssa
+xopamp inp inn outp outn eq vcmfb vbp vcasp vcasn vdda vssa arasha_opamp
+xcmfb outp outn vcmo vcmfb vbp vdda vssa arasha_cmfb
+xbias en vbp vcasp vcasn vbuf vcmi vcmo vdda vssa arasha_bias
+.ends arasha_core

@@ -1,0 +1,3 @@
+if {![info exists env(PDK)]} {set env(PDK) sky130A}
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file normalize [file dirname [info script]]]
