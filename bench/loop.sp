@@ -86,16 +86,11 @@ else
 end
 ac dec 40 1e4 1e10
 
-* return ratio from one voltage and one current injection:
-* t = (vb1 - vb1^2 + vb2*iv1) / (vb1^2 - vb2*iv1)
-let vb1 = (v(bd1p) - v(bd1n))/2
-let iv1 = (i(vd1p) - i(vd1n))/2
-let vb2 = (v(bd2p) - v(bd2n))/2
-let td = (vb1 - vb1*vb1 + vb2*iv1)/(vb1*vb1 - vb2*iv1)
-let wb1 = (v(bc1p) + v(bc1n))/2
-let jv1 = (i(vc1p) + i(vc1n))/2
-let wb2 = (v(bc2p) + v(bc2n))/2
-let tc = (wb1 - wb1*wb1 + wb2*jv1)/(wb1*wb1 - wb2*jv1)
+* return ratio from a unit voltage injection (vb1 on the far side, iv1 through the
+* source) and a unit current injection into the near side (vb2 on the far side)
+define returnratio(vb1, iv1, vb2) (vb1 - vb1*vb1 + vb2*iv1)/(vb1*vb1 - vb2*iv1)
+let td = returnratio((v(bd1p) - v(bd1n))/2, (i(vd1p) - i(vd1n))/2, (v(bd2p) - v(bd2n))/2)
+let tc = returnratio((v(bc1p) + v(bc1n))/2, (i(vc1p) + i(vc1n))/2, (v(bc2p) + v(bc2n))/2)
 
 let tddb = db(td)
 let tdph = 180/pi*cph(td)

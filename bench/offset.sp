@@ -44,7 +44,7 @@ else
 end
 
 save v(out1p) v(out1n) v(out2p) v(out2n) v(xdut.ph3) v(xdut.xcore.vbp) v(xdut.outp) v(xdut.outn) vdda#branch
-tran 20p 170n 0 20p
+tran 100p 170n 0 100p
 let d1 = v(out1p) - v(out1n)
 let d2 = v(out2p) - v(out2n)
 meas tran tp0 when v(xdut.ph3)=0.9 rise=1

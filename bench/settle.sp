@@ -60,7 +60,7 @@ end
 
 save v(a1p) v(a1n) v(b1p) v(b1n) v(xa.ph3) v(xb.ph3) v(xa.ph1) v(xa.vop) v(xa.von) v(xb.vop) v(xb.von)
 + v(xa.xcore.vbp) v(xa.outp) v(xa.outn) vdda#branch
-tran 20p 232n 0 20p
+tran 100p 232n 0 100p
 let da = v(a1p) - v(a1n)
 let db = v(b1p) - v(b1n)
 

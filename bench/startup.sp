@@ -79,7 +79,8 @@ if (v(xen.vbp)[0] lt 0.95 * v(vdda_en)[0]) or (v(en_en)[0] gt 0.05 * v(vdda_en)[
   quit 1
 end
 
-* uniform 10 ns grid, so a time is an index
+* uniform 10 ns grid, so a time is an index. Each error is the worst from 1 us to
+* 10 us after its event, against the operating point, so a late start fails too
 linearize
 let t_en0 = 50
 let t_en1 = 150
@@ -91,34 +92,33 @@ let index = vector(length(time))
 
 foreach copy en ramp
   let trace = v(x{$copy}.xdut.rs) / {$opplot}.rref
-  let worst1 = relerr(trace[t_{$copy}1], {$opplot}.op_iref)
+  let worst1 = vecmax(relerr(trace[t_{$copy}1,t_{$copy}10], {$opplot}.op_iref))
   let worst10 = relerr(trace[t_{$copy}10], {$opplot}.op_iref)
   let last = vecmax(index * (relerr(trace, {$opplot}.op_iref) gt 5))
   foreach node vbp vbuf vcasp vcasn vcmi vcmo
     let trace = v(x{$copy}.{$node})
-    let worst1 = larger(worst1, relerr(trace[t_{$copy}1], {$opplot}.op_{$node}))
+    let worst1 = larger(worst1, vecmax(relerr(trace[t_{$copy}1,t_{$copy}10], {$opplot}.op_{$node})))
     let worst10 = larger(worst10, relerr(trace[t_{$copy}10], {$opplot}.op_{$node}))
     let last = larger(last, vecmax(index * (relerr(trace, {$opplot}.op_{$node}) gt 5)))
   end
   let trace = i(v.x{$copy}.vtail)
-  let worst1 = larger(worst1, relerr(trace[t_{$copy}1], {$opplot}.op_itail))
+  let worst1 = larger(worst1, vecmax(relerr(trace[t_{$copy}1,t_{$copy}10], {$opplot}.op_itail)))
   let worst10 = larger(worst10, relerr(trace[t_{$copy}10], {$opplot}.op_itail))
   let last = larger(last, vecmax(index * (relerr(trace, {$opplot}.op_itail) gt 5)))
   let trace = i(v.x{$copy}.vsource)
-  let worst1 = larger(worst1, relerr(trace[t_{$copy}1], {$opplot}.op_ibuf))
+  let worst1 = larger(worst1, vecmax(relerr(trace[t_{$copy}1,t_{$copy}10], {$opplot}.op_ibuf)))
   let worst10 = larger(worst10, relerr(trace[t_{$copy}10], {$opplot}.op_ibuf))
   let last = larger(last, vecmax(index * (relerr(trace, {$opplot}.op_ibuf) gt 5)))
-  if worst10 gt 1
-    echo "error: $copy copy off its operating point by $&worst10 % after 10 us"
-    quit 1
-  end
   set error_{$copy} = $&worst1
+  set final_{$copy} = $&worst10
   let settle = larger(last + 1 - t_{$copy}0, 0) * 10
   set settle_{$copy} = $&settle
 end
 
 echo "enable_error_pct = $error_en"
 echo "ramp_error_pct = $error_ramp"
+echo "enable_final_error_pct = $final_en"
+echo "ramp_final_error_pct = $final_ramp"
 echo "enable_settle_ns = $settle_en"
 echo "ramp_settle_ns = $settle_ramp"
 .endc

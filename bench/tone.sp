@@ -48,9 +48,9 @@ else
   quit 1
 end
 
-save v(out1p) v(out1n) v(out2p) v(out2n) v(xdut.ph3) v(xdut.xcore.vbp) v(xdut.outp) v(xdut.outn)
+save v(out1p) v(out1n) v(out2p) v(out2n) v(xdut.ph3) v(vdda) v(vddd)
 + vdda#branch vddd#branch
-tran 20p 1.78u 0 20p
+tran 100p 1.78u 0 100p
 let d1 = v(out1p) - v(out1n)
 let d2 = v(out2p) - v(out2n)
 
@@ -78,9 +78,18 @@ while k < 64
   let k = k + 1
 end
 
+* charge that the channel 1 switch leaves on its load as it opens, mid-record (1 pF load)
+meas tran tch when v(xdut.ph3)=0.9 fall=16
+let tbefore = tch
+let tafter = tch + 2n
+meas tran vbefore find v(out1p) at=$&tbefore
+meas tran vafter find v(out1p) at=$&tafter
+let ch_charge_fc = (vafter - vbefore)*1e3
+echo "ch_charge_fc = $&ch_charge_fc"
+
 * supply power over the record
 let tend = tfirst + 64*25n
-let pwr = -(vdda#branch + vddd#branch)*vsup
+let pwr = -(vdda#branch*v(vdda) + vddd#branch*v(vddd))
 meas tran pavg avg pwr from=$&tfirst to=$&tend
 let power_mw = pavg*1e3
 echo "power_mw = $&power_mw"

@@ -140,14 +140,16 @@ while the block is disabled.
 Testbenches
 -----------
 
-``bench/bias_levels.sp`` runs the operating point of the block with its loads
-and ``bench/startup.sp`` runs enable and supply-ramp transients. Until the
-opamp, CMFB and buffer cells exist, both decks carry stand-ins of the same
-device sizes (``load_opamp``, ``load_cmfb``, ``load_buffer``). The opamp sits
-in the sampling phase, with S_top on and its outputs equalized, and each S_top
-connects a 1 pF MIM sampling capacitor to ``vcmi``.
+``bench/startup.sp`` runs enable and supply-ramp transients of the block with
+its real loads: the opamp, the CMFB and both input buffers. The opamp sits in
+the sampling phase, with its outputs equalized, and an S_top device on each
+side connects a 1 pF MIM sampling capacitor to ``vcmi``.
 
-Both benches check the reference current of the operating point against the
+The operating-point table below was made during design by a deck that loaded
+the block with copies of the opamp, CMFB and buffer devices at their sizes
+(the follower was a smaller copy). That deck is not part of the project.
+
+The start-up bench checks the reference current of the operating point against the
 constant-gm design value, 25 uA scaled by (3.85 kohm / R1)^2 with R1 read from
 a copy of the resistor at the corner. A current outside 50 % to 150 % of that
 value stops the run with an error, so no figure is printed.

@@ -1,0 +1,118 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures name the run that
+showed them.
+
+Opamp gain of 33 dB
+-------------------
+
+The first opamp, with the input pair and the PMOS cascodes at L = 0.35 um,
+gave 33 dB of DC gain in an AC run at tt with ideal bias sources. The PMOS
+devices sat at a source-drain voltage of 0.25 V to 0.3 V, barely above their
+0.18 V saturation voltage, where their output conductance is high, and the
+PMOS side set the output resistance. Both were lengthened to L = 0.5 um at
+W = 64 um, and the output common mode was lowered to about 0.6 V to give the
+PMOS cascode more room. The gain rose to 45 dB.
+
+Common-mode loop phase margin of 17 degrees
+-------------------------------------------
+
+With the NMOS loads at W = 30 um, L = 1 um, the ``loop`` bench gave a
+common-mode phase margin of 17 degrees at tt. The CMFB output node, a diode at
+25 uA driving the gates of both loads, had its pole near 100 MHz, below the
+common-mode loop's unity-gain frequency. The loads were shortened to
+W = 15 um, L = 0.5 um, which quarters their gate area, and the CMFB diode
+kept a fifth of a load's width. The margin became 63 to 73 degrees over the
+four corners.
+
+Loop bench opened after the CMFB input
+--------------------------------------
+
+The first ``loop`` bench broke the loop between ``arasha_core`` and Co. The
+CMFB senses the opamp outputs inside the core, so its loop stayed closed and
+the common-mode return ratio read -59 dB. The bench now instantiates the
+core's three cells and opens both loops at the opamp outputs, ahead of the
+CMFB inputs and Co.
+
+Loop bench without a hold-state operating point
+-----------------------------------------------
+
+In hold, the Cs top plates and the output nodes hold only charge, and a
+static phase cannot bootstrap a switch gate. With 1 Tohm from the top plates
+to vcmi, junction leakage pulled them to 0.33 V, the input pair went into
+triode and the differential loop gain fell to 12 dB. With the output nodes
+left at the level that leakage gave them (1.1 V to 1.2 V) and the S_fb gate
+at vddd, S_fb was nearly off at ss_cold, and the loop gain fell below 0 dB at
+1 MHz. The bench now uses 1 Gohm paths, transparent above 1 kHz, and holds
+the output nodes at vcmi, where a gate at vddd gives S_fb and S_ch an overdrive
+near their bootstrapped one.
+
+Idle state of the phase generator
+---------------------------------
+
+The plan held the counter at state 7 while disabled. The state after 7 is 8,
+the first state of channel 2, so the first synthesised netlist started with
+channel 2 and the ``phases`` bench counted 21 phase errors. The idle state is
+15, the last step of channel 2, where every phase is low too.
+
+Bootstrapped channel switch dragged the output
+----------------------------------------------
+
+In the first bootstrap circuit, opening a channel switch discharged its
+bootstrap capacitor through the device that ties the capacitor to vop. vop
+fell by 0.27 V and about 12 mV was left on the channel load. The channel
+switches' bootstrap capacitors now take their bottom plate from bufp while
+sampling and float in hold, and every bootstrap releases its bottom plate
+before it discharges the gate.
+
+Bootstrap gate stuck high at power-up
+-------------------------------------
+
+The operating point of an early switch block settled with a bootstrapped
+gate high in its off state, which discharged vop in hold. A 3 um PMOS now
+holds each pass gate at vddd while its switch is off.
+
+Bootstrap discharge cascode overstressed
+----------------------------------------
+
+Discharging a gate before the bottom plate had fallen put 2.2 V across the
+discharge cascode. A slower stage between the release of the bottom plate and
+the gate discharge now orders the two.
+
+Simulator stall in the switch benches
+-------------------------------------
+
+ngspice stopped with "timestep too small" at 48.9 ns with a 10 ps largest
+step. The switch benches use a 25 ps largest step with every source edge on
+that grid.
+
+False operating point of the bias
+---------------------------------
+
+A start-up device that pulled ``vbp`` to ``vn`` shorted the two mirror gates.
+At ss and -40 C the block then had a second operating point near 1 uA in which
+the start-up sense device never turned on. The start-up device now pulls
+``vbp`` to ground.
+
+Opamp tail below 0.3 V at ss_cold
+---------------------------------
+
+The tail of the opamp kept 0.293 V at ss_cold. The replica resistors that set
+vcmi were lengthened from 16.5 um to 17.5 um, giving 0.309 V.
+
+False start-up error from trapezoidal ringing
+---------------------------------------------
+
+With trapezoidal integration the load currents in the start-up bench rang by
+about 2 % on an already settled circuit, which read as start-up error. The
+bench uses gear integration.
+
+Tone bench past its time-out
+----------------------------
+
+The first ``tone`` run at tt had not finished after 20 minutes. Profiling a
+40 ns slice showed that the transistor-level phase generator (22 kit cells,
+334 transistors) takes about 80 % of the CPU time: 27.8 s with it against
+4.9 s with the phases from sources. The logic must stay at transistor level
+in the whole-circuit benches, so the tone bench has a time-out of 40 minutes.

@@ -1,0 +1,121 @@
+# arasha
+
+arasha is a fully differential sample-and-hold amplifier (SHA) for SKY130 at
+1.8 V. One SHA samples the input at 40 MS/s and feeds both paths of a two-path
+time-interleaved ADC, so the paths share one sampling instant and have no
+sampling skew. It drives 1 Vpp differential into each path's sampling
+capacitor.
+
+The SHA precharges through its output coupling capacitors. While it samples,
+the input buffers charge the sampling capacitor Cs and also precharge the
+output node, the coupling capacitor Co and the active channel's load to the
+new input. In hold, the telescopic opamp closes the loop through Co and Cs and
+only corrects the small residue left by the precharge, so it never slews and
+its output moves by tens of millivolts.
+
+```
+ inp -50R- B1 --S_in--- xp --||Cs--+---- opamp inverting input (S_top to vcmi in sampling)
+             |                |    |
+             +--S_pre---------+----)---- vop --+-- S_ch1 -- out1p --||CL (path 1)
+                            S_fb   |           +-- S_ch2 -- out2p --||CL (path 2)
+                                   |
+               opamp output --||Co-+   (M10 shorts the opamp outputs in sampling)
+ (the n side is the mirror image; the p side's Cs goes to the inverting input)
+```
+
+## Blocks
+
+| cell | source | function |
+|---|---|---|
+| `arasha_buffer` | `xschem/arasha_buffer.sch` | B1 and B2, pfet_01v8_lvt source follower in its own n-well, 1.5 mA |
+| `arasha_opamp` | `xschem/arasha_opamp.sch` | PMOS-input telescopic cascode, 250 uA, output equalizer M10 |
+| `arasha_cmfb` | `xschem/arasha_cmfb.sch` | continuous-time CMFB, two source-coupled pairs against vcmo |
+| `arasha_bias` | `xschem/arasha_bias.sch` | constant-gm reference with start-up and enable, cascode biases, vcmi and vcmo |
+| `arasha_switches` | `xschem/arasha_switches.sch` | bootstrapped S_in, S_pre, S_fb, S_ch1, S_ch2, plain S_top, drivers |
+| `arasha_phases` | `rtl/arasha_phases.sv` | 4-bit registered state counter on sky130_fd_sc_hd, 320 MHz |
+| `arasha_core` | `spice/arasha_core.spice` | opamp, CMFB and bias |
+| `arasha` | `spice/arasha.spice` | the SHA, with Cs and Co as cap_mim_m3_1 |
+
+Ports of `arasha`: inp inn clk rst_n en out1p out1n out2p out2n ch1 ch2 vdda
+vssa vddd vssd. ch1 and ch2 are the channel phases for the sub-ADCs, each
+falling before its channel switch opens.
+
+## Results
+
+Figures of the whole `signoff run signoff/arasha.toml` of this landing, all
+on the schematic netlists (no layout is drawn yet), with every analog block as
+transistors and the phase generator simulated from the kit's cell SPICE. Worst
+over tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and
+ff_cold (1.89 V, -40 C).
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| SFDR, 9.375 MHz at 40 MS/s (dB) | at least 60 | 78.9 | 75.1 | 71.5 | 89.0 |
+| output, differential (Vpp) | at least 1.0 | 1.048 | 1.055 | 1.047 | 1.049 |
+| hold error (% of 1 V) | at most 0.1 | 0.020 | 0.038 | 0.077 | 0.004 |
+| hold-loop phase margin (deg) | at least 55 | 91 | 104 | 98 | 91 |
+| common-mode loop phase margin (deg) | at least 55 | 65 | 73 | 72 | 63 |
+| channel offset, worst of 16 mismatch samples (mV) | at most 3 | 0.24 | | | |
+| bias error 1 us after enable (%) | at most 5 | below 1e-8 | below 1e-8 | below 1e-8 | below 1e-8 |
+| bias error 1 us after a 10 us supply ramp (%) | at most 5 | below 1e-8 | below 1e-8 | below 1e-8 | below 1e-8 |
+| supply power, vdda and vddd (mW) | at most 28 | 6.60 | | | |
+
+The bias error is taken as the worst error from 1 us to 10 us after each
+event against the biased operating point of the same corner. The real-number
+model, the logic bench, the flow and the drawn core are not built yet, so
+their rows stand in `signoff/pending`.
+
+CPU time of one run of each bench, taken from that run (eight runs side by
+side on eight cores; the whole run took 15 minutes, 109 CPU minutes):
+
+| bench | what it runs | one run |
+|---|---|---|
+| tone | 64 samples after 150 ns, whole SHA | 14 to 15 min |
+| settle | two whole SHAs, 232 ns | 5.5 to 7 min |
+| offset | whole SHA, 170 ns, 16 mismatch samples at tt | 1.2 to 1.8 min each |
+| loop | AC of four copies of the hold configuration | 2 to 22 s |
+| startup | enable and supply ramp, 20 us, phases static | 2 to 3 s |
+| switches | on-resistance of every switch over its range | 12 to 17 s |
+| timing | edge order of the switch drivers | 3 to 4 s |
+| buffer | DC sweep of the input buffer | 1 s |
+| phases | phase generator at transistor level, 92 ns | 12 to 13 s |
+
+Three quarters of the tone bench's time goes into the 334 transistors of the
+phase generator, which the whole-circuit benches keep at transistor level.
+
+## Use
+
+Set-up, once in a fresh clone (netlists from xschem and the synthesised phase
+generator):
+
+    make
+
+Settling step and tone at a corner (process tt, ss or ff, or a corner name of
+`signoff/arasha.toml`), then the SFDR of the tone record:
+
+    make bench CORNER=ss TEMP=-40 VDD=1.71
+    make fft
+
+Tests, then the whole sign-off:
+
+    make check
+
+`make check` is the test command that CI runs (`.ci/run`). It runs the unit
+tests under `tests/` and then `signoff run signoff/arasha.toml`. Only
+SIGNOFF PASS, the last line of that run, is signed off. Rows that are not met
+yet, and parts of the specification not built yet, are listed with their
+reasons in `signoff/pending`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off: runs every bench at every corner and holds each figure to its limit |
+| ngspice 45 | every bench |
+| xschem | netlists of the leaf cells |
+| Yosys | synthesis of the phase generator onto sky130_fd_sc_hd |
+| SKY130 (sky130A) under `$PDK_ROOT` | device models and standard cells |
+| Python 3 with numpy and pytest | FFT, netlist conversion, unit tests |
+
+`.ci/run` installs the Python packages and checks that the other tools, which
+come with the machine's image, are present.
