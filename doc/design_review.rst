@@ -88,8 +88,12 @@ and the bench or run that covers it. A bench named here is a deck under
        final value at 10 us passes it.
      - serious
      - The ``startup`` bench takes its final values from the biased operating
-       point at the same corner and supply, checks that operating point's
-       reference current against the constant-gm design value, and fails
-       when the 10 us reading differs from it.
-     - ``startup`` bench at every corner, and the planted fault
-       ``tests/faults/bias_startup.patch``.
+       point at the same corner and supply, and refuses to run when that
+       operating point's reference current is outside 50 % to 150 % of the
+       constant-gm design value. Its error figures are the worst over 1 us to
+       10 us after each event, and rows of the project's own hold the 10 us
+       values within 1 % of the operating point.
+     - ``startup`` bench at every corner (rows ``bias_enable``,
+       ``bias_ramp``, ``bias_enable_final``, ``bias_ramp_final``), and the
+       planted fault ``tests/faults/bias_startup.patch``, whose dead reference
+       reads 416 % at tt.

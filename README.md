@@ -14,13 +14,17 @@ only corrects the small residue left by the precharge, so it never slews and
 its output moves by tens of millivolts.
 
 ```
- inp -50R- B1 --S_in--- xp --||Cs--+---- opamp inverting input (S_top to vcmi in sampling)
-             |                |    |
-             +--S_pre---------+----)---- vop --+-- S_ch1 -- out1p --||CL (path 1)
-                            S_fb   |           +-- S_ch2 -- out2p --||CL (path 2)
-                                   |
-               opamp output --||Co-+   (M10 shorts the opamp outputs in sampling)
- (the n side is the mirror image; the p side's Cs goes to the inverting input)
+                 S_in (ph1)                   S_top (ph1e) to vcmi
+ inp ------- B1 --o/o------ xp --||Cs-------- opamp inverting input
+              |              |
+              |          S_fb (ph2)
+              |              |
+              +--o/o-------- vop --+-- S_ch1 (ph3) -- out1p --||CL  path 1
+                S_pre (ph1)   |    +-- S_ch2 (ph4) -- out2p --||CL  path 2
+                              |
+ opamp output ------||Co------+       (M10 shorts the opamp outputs in sampling)
+
+ The n side is the mirror image.
 ```
 
 ## Blocks
