@@ -63,6 +63,11 @@ ff_cold (1.89 V, -40 C).
 | bias error 1 us after enable (%) | at most 5 | below 1e-8 | below 1e-8 | below 1e-8 | below 1e-8 |
 | bias error 1 us after a 10 us supply ramp (%) | at most 5 | below 1e-8 | below 1e-8 | below 1e-8 | below 1e-8 |
 | supply power, vdda and vddd (mW) | at most 28 | 6.60 | | | |
+| charge left on CL by the channel switch (fC) | | -11.6 | -9.3 | -9.5 | -14.0 |
+
+At every corner the largest spur is the third harmonic (bin 19 of 64), and
+the image of a channel gain difference (bin 17) stays below -100 dBc without
+mismatch.
 
 The bias error is taken as the worst error from 1 us to 10 us after each
 event against the biased operating point of the same corner. The real-number
