@@ -46,11 +46,12 @@ falling before its channel switch opens.
 
 ## Results
 
-Figures of the whole `signoff run signoff/arasha.toml` of this landing, all
-on the schematic netlists (no layout is drawn yet), with every analog block as
-transistors and the phase generator simulated from the kit's cell SPICE. Worst
-over tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and
-ff_cold (1.89 V, -40 C).
+Figures of the whole `signoff run signoff/arasha.toml` that `.ci/run` made in
+a clean clone of this landing on 2026-12-20. All are on the schematic
+netlists (no layout is drawn yet), with every analog block as transistors and
+the phase generator simulated from the kit's cell SPICE. The corners are tt
+(1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold
+(1.89 V, -40 C).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -69,28 +70,33 @@ At every corner the largest spur is the third harmonic (bin 19 of 64), and
 the image of a channel gain difference (bin 17) stays below -100 dBc without
 mismatch.
 
+That run ended in `SIGNOFF OPEN`: every row that has a bench is met, and
+what stays open is listed in `signoff/pending`.
+
 The bias error is taken as the worst error from 1 us to 10 us after each
 event against the biased operating point of the same corner. The real-number
 model, the logic bench, the flow and the drawn core are not built yet, so
 their rows stand in `signoff/pending`.
 
-CPU time of one run of each bench, taken from that run (eight runs side by
-side on eight cores; the whole run took 15 minutes, 109 CPU minutes):
+Time of one run of each bench in that run, eight single-threaded runs side
+by side on eight cores (the whole `.ci/run` took 14.3 minutes of wall time,
+and its simulations about 99 CPU minutes):
 
 | bench | what it runs | one run |
 |---|---|---|
-| tone | 64 samples after 150 ns, whole SHA | 14 to 15 min |
-| settle | two whole SHAs, 232 ns | 5.5 to 7 min |
-| offset | whole SHA, 170 ns, 16 mismatch samples at tt | 1.2 to 1.8 min each |
-| loop | AC of four copies of the hold configuration | 2 to 22 s |
+| tone | 64 samples after 150 ns, whole SHA | 12.6 to 14.1 min |
+| settle | two whole SHAs, 232 ns | 5.0 to 6.3 min |
+| offset | whole SHA, 170 ns, 16 mismatch samples at tt | 1.0 to 1.7 min each |
+| loop | AC of four copies of the hold configuration | 3 to 20 s |
 | startup | enable and supply ramp, 20 us, phases static | 2 to 3 s |
-| switches | on-resistance of every switch over its range | 12 to 17 s |
-| timing | edge order of the switch drivers | 3 to 4 s |
+| switches | on-resistance of every switch over its range | 16 to 18 s |
+| timing | edge order of the switch drivers | 4 to 5 s |
 | buffer | DC sweep of the input buffer | 1 s |
-| phases | phase generator at transistor level, 92 ns | 12 to 13 s |
+| phases | phase generator at transistor level, 92 ns | 12 to 15 s |
 
-Three quarters of the tone bench's time goes into the 334 transistors of the
-phase generator, which the whole-circuit benches keep at transistor level.
+In a profile of a 40 ns slice of the tone bench, about four fifths of the
+time went into the 334 transistors of the phase generator, which the
+whole-circuit benches keep at transistor level.
 
 ## Use
 
