@@ -1,7 +1,7 @@
 known loop: a transconductor closing a loop through a resistive and capacitive network
 .option num_threads=1
-.subckt loop near far
-gdrive 0 near sense 0 1m
+.subckt loop near far control sense
+gdrive 0 near control 0 1m
 rnear near 0 100k
 cnear near 0 0.2p
 rseries far sense 2k
@@ -10,20 +10,14 @@ csense sense 0 1p
 rsense sense 0 50k
 .ends
 * voltage injection and current injection, one copy each
-xv nv fv loop
+xv nv fv sv sv loop
 vinj1 fv nv dc 0 ac 1
-xi ni fi loop
+xi ni fi si si loop
 vinj2 fi ni 0
 iinj2 0 ni dc 0 ac 1
 * the same loop opened ideally at the transconductor's control input
-gopen 0 no ctl 0 1m
+xo no no ctl so loop
 vctl ctl 0 dc 0 ac 1
-rnear2 no 0 100k
-cnear2 no 0 0.2p
-rseries2 no so 2k
-cfar2 no 0 0.5p
-csense2 so 0 1p
-rsense2 so 0 50k
 .control
 ac dec 10 1e5 1e10
 RETURNRATIO
