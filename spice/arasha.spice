@@ -11,7 +11,7 @@ xswitches ph1 ph2 ph3 ph4 bufp bufn xp xn vop von topp topn vcmi eq
 + out1p out1n out2p out2n ch1 ch2 vddd vssd vssa arasha_switches
 
 * the p side's cs goes to the inverting input
-xcore topn topp outp outn eq en vcmi vbuf vdda vssa arasha_core
+xcore topn topp outp outn outp outn eq en vcmi vbuf vdda vssa arasha_core
 
 * sampling capacitors, bottom plate on the driven side
 xcsp topp xp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1

@@ -1,6 +1,7 @@
 * arasha_core: opamp, cmfb and bias, the drawn core
-.subckt arasha_core inp inn outp outn eq en vcmi vbuf vdda vssa
+* cmp and cmn are the cmfb sense inputs, joined to outp and outn one level up
+.subckt arasha_core inp inn outp outn cmp cmn eq en vcmi vbuf vdda vssa
 xopamp inp inn outp outn eq vcmfb vbp vcasp vcasn vdda vssa arasha_opamp
-xcmfb outp outn vcmo vcmfb vbp vdda vssa arasha_cmfb
+xcmfb cmp cmn vcmo vcmfb vbp vdda vssa arasha_cmfb
 xbias en vbp vcasp vcasn vbuf vcmi vcmo vdda vssa arasha_bias
 .ends arasha_core
