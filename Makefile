@@ -12,7 +12,7 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 
-.PHONY: all netlists bench fft test check pending
+.PHONY: all netlists bench fft test check pending crossings
 all: netlists phases
 
 include mk/phases.mk
@@ -41,6 +41,20 @@ fft:
 	@record=$$(ls -t $$(find $(BUILD)/signoff -name tone_record.txt 2>/dev/null) 2>/dev/null | head -n 1); \
 	test -n "$$record" || { echo "no tone record under $(BUILD)/signoff: run make bench first" >&2; exit 1; }; \
 	echo "$$record"; python3 scripts/fft.py "$$record"
+
+# crossings that the sign-off corners leave out, outside CI; a missed row is reported, then fails the target
+CROSSINGS := ff_hot,ss_cold_plow,ss_hot_plow,ff_cold_phigh,ff_hot_phigh,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSING_BENCHES := buffer switches timing phases startup loop settle
+JOBS ?= 8
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
+	  --out $(BUILD)/crossings/corners > $(BUILD)/crossings/corners.log 2>&1; echo $$? > $(BUILD)/crossings/corners.status
+	signoff sim bench/crossings.toml offset --corner ss_cold,ff_cold -j $(JOBS) \
+	  --out $(BUILD)/crossings/offset > $(BUILD)/crossings/offset.log 2>&1; echo $$? > $(BUILD)/crossings/offset.status
+	@grep -h '^row' $(BUILD)/crossings/corners.log $(BUILD)/crossings/offset.log
+	@test "$$(cat $(BUILD)/crossings/corners.status $(BUILD)/crossings/offset.status)" = "$$(printf '0\n0')"
 
 test:
 	python3 -m pytest -q tests
