@@ -250,65 +250,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2100 0 0 {name=C2 model=cap_mim_m3_1 W=22.
 C {devices/lab_pin.sym} 800 2070 0 0 {name=l149 lab=vssa}
 C {devices/lab_pin.sym} 800 2130 0 0 {name=l150 lab=vcmo}
 T {2 pF decoupling, bottom plate on vcmo} 780 2150 0 0 0.2 0.2 {}
-
-T {estimated wire loads and mim bottom plates} -20 2300 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 2400 0 0 {name=Cw1 value=2f}
-C {devices/lab_pin.sym} 0 2370 0 0 {name=l151 lab=en}
-C {devices/lab_pin.sym} 0 2430 0 0 {name=l152 lab=vssa}
-C {devices/capa.sym} 100 2400 0 0 {name=Cw2 value=4f}
-C {devices/lab_pin.sym} 100 2370 0 0 {name=l153 lab=enb}
-C {devices/lab_pin.sym} 100 2430 0 0 {name=l154 lab=vssa}
-C {devices/capa.sym} 200 2400 0 0 {name=Cw3 value=30f}
-C {devices/lab_pin.sym} 200 2370 0 0 {name=l155 lab=vbp}
-C {devices/lab_pin.sym} 200 2430 0 0 {name=l156 lab=vssa}
-C {devices/capa.sym} 300 2400 0 0 {name=Cw4 value=40f}
-C {devices/lab_pin.sym} 300 2370 0 0 {name=l157 lab=vbuf}
-C {devices/lab_pin.sym} 300 2430 0 0 {name=l158 lab=vssa}
-C {devices/capa.sym} 400 2400 0 0 {name=Cw5 value=20f}
-C {devices/lab_pin.sym} 400 2370 0 0 {name=l159 lab=vcasp}
-C {devices/lab_pin.sym} 400 2430 0 0 {name=l160 lab=vssa}
-C {devices/capa.sym} 500 2400 0 0 {name=Cw6 value=20f}
-C {devices/lab_pin.sym} 500 2370 0 0 {name=l161 lab=vcasn}
-C {devices/lab_pin.sym} 500 2430 0 0 {name=l162 lab=vssa}
-C {devices/capa.sym} 600 2400 0 0 {name=Cw7 value=30f}
-C {devices/lab_pin.sym} 600 2370 0 0 {name=l163 lab=vcmi}
-C {devices/lab_pin.sym} 600 2430 0 0 {name=l164 lab=vssa}
-C {devices/capa.sym} 700 2400 0 0 {name=Cw8 value=20f}
-C {devices/lab_pin.sym} 700 2370 0 0 {name=l165 lab=vcmo}
-C {devices/lab_pin.sym} 700 2430 0 0 {name=l166 lab=vssa}
-C {devices/capa.sym} 800 2400 0 0 {name=Cw9 value=8f}
-C {devices/lab_pin.sym} 800 2370 0 0 {name=l167 lab=vn}
-C {devices/lab_pin.sym} 800 2430 0 0 {name=l168 lab=vssa}
-C {devices/capa.sym} 900 2400 0 0 {name=Cw10 value=2f}
-C {devices/lab_pin.sym} 900 2370 0 0 {name=l169 lab=start}
-C {devices/lab_pin.sym} 900 2430 0 0 {name=l170 lab=vssa}
-C {devices/capa.sym} 1000 2400 0 0 {name=Cw11 value=2f}
-C {devices/lab_pin.sym} 1000 2370 0 0 {name=l171 lab=rs}
-C {devices/lab_pin.sym} 1000 2430 0 0 {name=l172 lab=vssa}
-C {devices/capa.sym} 1100 2400 0 0 {name=Cw12 value=2f}
-C {devices/lab_pin.sym} 1100 2370 0 0 {name=l173 lab=ptail}
-C {devices/lab_pin.sym} 1100 2430 0 0 {name=l174 lab=vssa}
-C {devices/capa.sym} 1200 2400 0 0 {name=Cw13 value=3f}
-C {devices/lab_pin.sym} 1200 2370 0 0 {name=l175 lab=vcmr}
-C {devices/lab_pin.sym} 1200 2430 0 0 {name=l176 lab=vssa}
-C {devices/capa.sym} 1300 2400 0 0 {name=Cw14 value=3f}
-C {devices/lab_pin.sym} 1300 2370 0 0 {name=l177 lab=shift}
-C {devices/lab_pin.sym} 1300 2430 0 0 {name=l178 lab=vssa}
-C {devices/capa.sym} 1400 2400 0 0 {name=Cw15 value=2f}
-C {devices/lab_pin.sym} 1400 2370 0 0 {name=l179 lab=ptail2}
-C {devices/lab_pin.sym} 1400 2430 0 0 {name=l180 lab=vssa}
-C {devices/capa.sym} 1500 2400 0 0 {name=Cw16 value=2f}
-C {devices/lab_pin.sym} 1500 2370 0 0 {name=l181 lab=pdrain}
-C {devices/lab_pin.sym} 1500 2430 0 0 {name=l182 lab=vssa}
-C {devices/capa.sym} 1600 2400 0 0 {name=Cw17 value=2f}
-C {devices/lab_pin.sym} 1600 2370 0 0 {name=l183 lab=nload}
-C {devices/lab_pin.sym} 1600 2430 0 0 {name=l184 lab=vssa}
-C {devices/capa.sym} 1700 2400 0 0 {name=Cw18 value=2f}
-C {devices/lab_pin.sym} 1700 2370 0 0 {name=l185 lab=oload}
-C {devices/lab_pin.sym} 1700 2430 0 0 {name=l186 lab=vssa}
-C {devices/capa.sym} 1800 2400 0 0 {name=Cb1 value=400f}
-C {devices/lab_pin.sym} 1800 2370 0 0 {name=l187 lab=vcmi}
-C {devices/lab_pin.sym} 1800 2430 0 0 {name=l188 lab=vssa}
-C {devices/capa.sym} 1900 2400 0 0 {name=Cb2 value=200f}
-C {devices/lab_pin.sym} 1900 2370 0 0 {name=l189 lab=vcmo}
-C {devices/lab_pin.sym} 1900 2430 0 0 {name=l190 lab=vssa}

@@ -58,19 +58,3 @@ C {devices/lab_pin.sym} 320 170 0 0 {name=l29 lab=vcmfb}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l30 lab=vcmfb}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l31 lab=vssa}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l32 lab=vssa}
-T {estimated wire loads} 0 330 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 400 0 0 {name=Cw1 value=5f}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l33 lab=vcmfb}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l34 lab=vssa}
-C {devices/capa.sym} 100 400 0 0 {name=Cw2 value=3f}
-C {devices/lab_pin.sym} 100 370 0 0 {name=l35 lab=na}
-C {devices/lab_pin.sym} 100 430 0 0 {name=l36 lab=vssa}
-C {devices/capa.sym} 200 400 0 0 {name=Cw3 value=3f}
-C {devices/lab_pin.sym} 200 370 0 0 {name=l37 lab=ta}
-C {devices/lab_pin.sym} 200 430 0 0 {name=l38 lab=vssa}
-C {devices/capa.sym} 300 400 0 0 {name=Cw4 value=3f}
-C {devices/lab_pin.sym} 300 370 0 0 {name=l39 lab=tb}
-C {devices/lab_pin.sym} 300 430 0 0 {name=l40 lab=vssa}
-C {devices/capa.sym} 400 400 0 0 {name=Cw5 value=3f}
-C {devices/lab_pin.sym} 400 370 0 0 {name=l41 lab=vcmo}
-C {devices/lab_pin.sym} 400 430 0 0 {name=l42 lab=vssa}

@@ -77,28 +77,3 @@ C {devices/lab_pin.sym} 820 170 0 0 {name=l37 lab=outp}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l38 lab=eq}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l39 lab=outn}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l40 lab=vssa}
-T {estimated wire loads} 800 -420 0 0 0.3 0.3 {}
-C {devices/capa.sym} 800 -350 0 0 {name=Cw1 value=10f}
-C {devices/lab_pin.sym} 800 -380 0 0 {name=l41 lab=outp}
-C {devices/lab_pin.sym} 800 -320 0 0 {name=l42 lab=vssa}
-C {devices/capa.sym} 900 -350 0 0 {name=Cw2 value=10f}
-C {devices/lab_pin.sym} 900 -380 0 0 {name=l43 lab=outn}
-C {devices/lab_pin.sym} 900 -320 0 0 {name=l44 lab=vssa}
-C {devices/capa.sym} 1000 -350 0 0 {name=Cw3 value=5f}
-C {devices/lab_pin.sym} 1000 -380 0 0 {name=l45 lab=inp}
-C {devices/lab_pin.sym} 1000 -320 0 0 {name=l46 lab=vssa}
-C {devices/capa.sym} 1100 -350 0 0 {name=Cw4 value=5f}
-C {devices/lab_pin.sym} 1100 -380 0 0 {name=l47 lab=inn}
-C {devices/lab_pin.sym} 1100 -320 0 0 {name=l48 lab=vssa}
-C {devices/capa.sym} 800 -200 0 0 {name=Cw5 value=5f}
-C {devices/lab_pin.sym} 800 -230 0 0 {name=l49 lab=tail}
-C {devices/lab_pin.sym} 800 -170 0 0 {name=l50 lab=vssa}
-C {devices/capa.sym} 900 -200 0 0 {name=Cw6 value=5f}
-C {devices/lab_pin.sym} 900 -230 0 0 {name=l51 lab=vcmfb}
-C {devices/lab_pin.sym} 900 -170 0 0 {name=l52 lab=vssa}
-C {devices/capa.sym} 1000 -200 0 0 {name=Cw7 value=3f}
-C {devices/lab_pin.sym} 1000 -230 0 0 {name=l53 lab=d1}
-C {devices/lab_pin.sym} 1000 -170 0 0 {name=l54 lab=vssa}
-C {devices/capa.sym} 1100 -200 0 0 {name=Cw8 value=3f}
-C {devices/lab_pin.sym} 1100 -230 0 0 {name=l55 lab=d2}
-C {devices/lab_pin.sym} 1100 -170 0 0 {name=l56 lab=vssa}
