@@ -12,7 +12,7 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 
-.PHONY: all netlists bench fft test check pending
+.PHONY: all netlists layout extract bench fft test check pending
 all: netlists phases
 
 include mk/phases.mk
@@ -24,6 +24,21 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+# magic can report a script error and still exit 0, so check the file
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: $(BUILD)/layout/arasha_core.gds
+
+$(BUILD)/layout/arasha_core.gds: layout/arasha_core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) $< > $(@D)/arasha_core.log 2>&1 < /dev/null
+	@! grep -i "error" $(@D)/arasha_core.log || { echo "magic failed, see $(@D)/arasha_core.log" >&2; exit 1; }
+	@test -s $@ || { echo "magic wrote no layout, see $(@D)/arasha_core.log" >&2; exit 1; }
+
+extract: layout netlists
+	signoff extract signoff/arasha_core.toml
 
 # process corner to the configuration's corner of that process; TEMP and VDD override it
 corner_tt := tt
