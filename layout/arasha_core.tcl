@@ -63,12 +63,11 @@ set devices {
     bias   C2    cap_mim_m3_1   22.3   22.3  2   2    vcmo    -       vssa
 }
 
-# nets on the bus under the blocks, bottom first; ports are marked
-set bus {
-    vssa port vdda port vbp {} vcasp {} vcasn {} vcmo {} vcmfb {} vcmi port
-    vbuf port en port inp port inn port outp port outn port cmp port cmn port
-    eq port
-}
+# nets that join blocks, on the bus under them, bottom first
+set bus {vssa vdda vcmi vcasp vcasn vbp vcmo vcmfb}
+
+# ports, labelled on the bus or else on the column of their block
+set ports {inp inn outp outn cmp cmn eq en vcmi vbuf vdda vssa}
 
 # labelled inner nets that benches probe
 set probes {bias rs}
@@ -486,7 +485,7 @@ proc draw_block {block groups x0 y0 bus_lines} {
             via via2 $cx $by
             set low [expr {min($low, $by)}]
         }
-        vwire m3 $cx [expr {$low - [u 0.2]}] [expr {$high + [u 0.2]}] $column_width
+        vwire m3 $cx [expr {$low - [u 0.4]}] [expr {$high + [u 0.4]}] $column_width
         dict set spans($block) $net [list $cx $low $high]
     }
     return [list $right $y $columns]
@@ -534,7 +533,7 @@ proc draw_caps {block names x0 y0 bus_lines} {
 load arasha_core
 set bus_lines {}
 set y [u 0.5]
-foreach {net kind} $bus {
+foreach net $bus {
     dict set bus_lines $net $y
     incr y [u [expr {$net in {vdda vssa} ? 2.0 : 0.8}]]
 }
@@ -577,7 +576,8 @@ foreach {block name model w l nf units drain gate source} $devices {
     }
 }
 
-# bus lines between their outermost drops, labels at their left ends
+# bus lines between their outermost drops
+set labels {}
 set ends {}
 foreach block {bias cmfb opamp} {
     dict for {net cx} $columns($block) {
@@ -585,24 +585,34 @@ foreach block {bias cmfb opamp} {
     }
 }
 foreach {net cx} $drops {dict lappend ends $net $cx}
-foreach {net kind} $bus {
+foreach net $bus {
     set xs [dict get $ends $net]
     set y [dict get $bus_lines $net]
     set width [u [expr {$net in {vdda vssa} ? 1.4 : 0.4}]]
     set low [expr {[tcl::mathfunc::min {*}$xs] - [u 2]}]
     set high [expr {[tcl::mathfunc::max {*}$xs] + [u 0.3]}]
     hwire m2 $y $low $high $width
-    box values [expr {$low + [u 0.3]}] $y [expr {$low + [u 0.3]}] $y
-    label $net c m2
-    if {$kind eq "port"} {port make}
+    dict set labels $net [list m2 [expr {$low + [u 0.3]}] $y]
 }
 
-# inner nets on their spine columns
+# ports and the inner nets that benches probe
+foreach block {bias cmfb opamp} {
+    dict for {net span} $spans($block) {
+        if {$net in $ports && ![dict exists $labels $net]} {
+            lassign $span cx low high
+            dict set labels $net [list m3 $cx [expr {($low + $high) / 2}]]
+        }
+    }
+}
 foreach {block net} $probes {
     lassign [dict get $spans($block) $net] cx low high
-    set y [expr {($low + $high) / 2}]
-    box values $cx $y $cx $y
-    label x${block}_$net c m3
+    dict set labels x${block}_$net [list m3 $cx [expr {($low + $high) / 2}]]
+}
+dict for {net place} $labels {
+    lassign $place layer x y
+    box values $x $y $x $y
+    label $net c $layer
+    if {$net in $ports} {port make}
 }
 
 file mkdir build/layout
