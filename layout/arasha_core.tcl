@@ -491,42 +491,50 @@ proc draw_block {block groups x0 y0 bus_lines} {
     return [list $right $y $columns]
 }
 
-# decoupling capacitors in columns of two, bottom plates joined in metal 3 and
-# top plates in metal 4, each column dropping to the bus
+# decoupling capacitors stacked in one column, top plates joined by a metal 4
+# strap on the left. The first device's bottom plates drop to the bus through
+# their own metal 3 strap, each later one through a lane to the right.
 proc draw_caps {block names x0 y0 bus_lines} {
     global cellinfo column_width
     set gap [u 2]
-    set x $x0
+    set lane [u 1.5]
+    set y $y0
     set drops {}
     foreach name $names {
         set spec [device $block $name]
         dict with spec {}
         set cell [mim_cell $w $l]
-        set info $cellinfo($cell)
-        set width [dict get $info width]
-        set height [dict get $info height]
-        for {set k 0} {$k < $nf} {incr k 2} {
-            set y $y0
-            for {set row 0} {$row < min(2, $nf - $k)} {incr row} {
-                place $cell $x $y
-                incr y [expr {$height + $gap}]
-            }
-            set top [expr {$y - $gap}]
-
-            # bottom plate strap along the right, top plate strap on the left
-            set bx [expr {$x + $width - [u 2]}]
-            vwire m3 $bx [dict get $bus_lines $drain] $top [u 2]
-            via via2 $bx [dict get $bus_lines $drain]
-            set tx [expr {$x + [u 3]}]
-            vwire m4 $tx [expr {$y0 - [u 1.5]}] [expr {$top - [u 1]}] [u 2]
-            via via3 $tx [expr {$y0 - [u 1.5]}]
-            vwire m3 $tx [dict get $bus_lines $source] [expr {$y0 - [u 1.3]}] $column_width
-            via via2 $tx [dict get $bus_lines $source]
-            lappend drops $drain $bx $source $tx
-            incr x [expr {$width + $gap}]
+        set width [dict get $cellinfo($cell) width]
+        set height [dict get $cellinfo($cell) height]
+        set bottom $y
+        for {set k 0} {$k < $nf} {incr k} {
+            place $cell $x0 $y
+            incr y [expr {$height + $gap}]
         }
+        set top [expr {$y - $gap}]
+
+        set bx [expr {$x0 + $width - [u 2]}]
+        set by [dict get $bus_lines $drain]
+        if {$bottom == $y0} {
+            vwire m3 $bx $by $top [u 2]
+        } else {
+            set lx [expr {$x0 + $width + $lane * [llength $drops] / 2}]
+            vwire m3 $bx $bottom $top [u 2]
+            rect m3 $bx [expr {$bottom + [u 2]}] [expr {$lx + $column_width / 2}] [expr {$bottom + [u 4]}]
+            set bx $lx
+            vwire m3 $bx $by [expr {$bottom + [u 4]}] $column_width
+        }
+        via via2 $bx $by
+        lappend drops $drain $bx
     }
-    return [list [expr {$x - $gap}] $drops]
+
+    set tx [expr {$x0 + [u 3]}]
+    vwire m4 $tx [expr {$y0 - [u 1.5]}] [expr {$y - $gap - [u 1]}] [u 2]
+    via via3 $tx [expr {$y0 - [u 1.5]}]
+    vwire m3 $tx [dict get $bus_lines vssa] [expr {$y0 - [u 1.3]}] $column_width
+    via via2 $tx [dict get $bus_lines vssa]
+    lappend drops vssa $tx
+    return [list [expr {$x0 + $width + $lane * [llength $drops] / 2}] $drops]
 }
 
 # blocks side by side above the bus
@@ -540,7 +548,7 @@ foreach net $bus {
 set y0 [expr {$y + [u 2]}]
 
 set x [u 0]
-lassign [draw_caps bias {C1 C2} $x $y0 $bus_lines] right drops
+lassign [draw_caps bias {C2 C1} $x $y0 $bus_lines] right drops
 set x [expr {$right + $block_gap}]
 
 set bias [list \
