@@ -3,7 +3,8 @@ arasha buffer: dc sweep over the input range, source headroom and gain
 vdda vdda 0 {vdd}
 vssa vssa 0 0
 ven en 0 {vdd}
-xbias en vbp vcasp vcasn vbuf vcmi vcmo vdda vssa arasha_bias
+* the core biases the buffers, with its inputs at vcmi and its outputs equalized
+xcore vcmi vcmi cop con cop con vdda en vcmi vbuf vdda vssa arasha_core
 vin in 0 0.3
 xbuf in out vbuf vdda vssa arasha_buffer
 * the other buffer shares vbuf
