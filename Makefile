@@ -12,7 +12,7 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 
-.PHONY: all netlists layout extract bench fft test check pending
+.PHONY: all netlists layout extract layout-png bench fft test check pending
 all: netlists phases
 
 include mk/phases.mk
@@ -39,6 +39,12 @@ $(BUILD)/layout/arasha_core.gds: layout/arasha_core.tcl
 
 extract: layout netlists
 	signoff extract signoff/arasha_core.toml
+
+# klayout's python module
+PYTHON_EXE ?= python3
+
+layout-png: $(BUILD)/layout/arasha_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/arasha_core.png
 
 # process corner to the configuration's corner of that process; TEMP and VDD override it
 corner_tt := tt

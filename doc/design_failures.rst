@@ -116,3 +116,46 @@ The first ``tone`` run at tt had not finished after 20 minutes. Profiling a
 334 transistors) takes about 80 % of the CPU time: 27.8 s with it against
 4.9 s with the phases from sources. The logic must stay at transistor level
 in the whole-circuit benches, so the tone bench has a time-out of 40 minutes.
+
+First DRC of the drawn core
+---------------------------
+
+The first layout of ``arasha_core`` matched in LVS, but
+``signoff run signoff/arasha_core.toml --only drc,lvs`` counted 2752 via.5a
+errors, mcon spacing errors at the corners of the guard rings, n-well spacing
+errors between stacked PMOS rings, and latch-up distance errors (LU.2, LU.3)
+in rings that held several lines. Each via1 sat on a 0.23 um source or drain
+stripe, narrower than the via, so metal 1 did not reach past the via on two
+opposite sides. Each via1 now gets a metal 1 pad of its own width, the rings
+bring their taps up to metal 1 on the left and right sides only, the rings
+stand 2 um apart, and every line has its own ring except the input pair.
+
+Metal 3 area of a single-track column
+-------------------------------------
+
+After the ports moved from the bus to their blocks' columns, the same run
+found met3.6 errors. A net with one track in its block had a column of only
+0.4 um by 0.4 um. Every column now reaches 0.4 um beyond its outermost track.
+
+Wire load of the first floor plan
+---------------------------------
+
+The first layout took every port down to the bus under the blocks. Extraction
+(``make extract``) gave 28.5 fF and 29.1 fF of wiring on ``inp`` and ``inn``
+and 33.5 fF and 39.5 fF on ``outp`` and ``outn``, against the 5 fF and 10 fF
+that the schematics had carried, because the opamp columns ran from the bus
+up past every line to the input pair. Only the nets that join blocks now use
+the bus, and the other ports are labelled on their own columns, which brought
+the inputs to 16.6 fF and 17.2 fF and the outputs to 29.4 fF and 34.3 fF.
+
+Inner net probed through a wrapper subcircuit
+---------------------------------------------
+
+The first core start-up bench built each copy inside a subcircuit and read
+the reference node as ``v(xen.xdut.xbias.rs)``.
+``signoff sim signoff/arasha_core.toml startup --corner tt --out build/sim-lay-corestartup-tt``
+stopped with ``RHS "v(xen.xdut.xbias.rs) / rref" invalid``, because signoff
+renames an inner net of the extracted netlist (``xbias_rs``) only where the
+core is instantiated at the top level of the deck. Both start-up benches now
+instantiate each copy of the core at the top level and copy the reference
+node into a plain vector before the loop that reads it.

@@ -37,7 +37,7 @@ its output moves by tens of millivolts.
 | `arasha_bias` | `xschem/arasha_bias.sch` | constant-gm reference with start-up and enable, cascode biases, vcmi and vcmo |
 | `arasha_switches` | `xschem/arasha_switches.sch` | bootstrapped S_in, S_pre, S_fb, S_ch1, S_ch2, plain S_top, drivers |
 | `arasha_phases` | `rtl/arasha_phases.sv` | 4-bit registered state counter on sky130_fd_sc_hd, 320 MHz |
-| `arasha_core` | `spice/arasha_core.spice` | opamp, CMFB and bias |
+| `arasha_core` | `spice/arasha_core.spice`, `layout/arasha_core.tcl` | opamp, CMFB and bias, drawn in Magic |
 | `arasha` | `spice/arasha.spice` | the SHA, with Cs and Co as cap_mim_m3_1 |
 
 Ports of `arasha`: inp inn clk rst_n en out1p out1n out2p out2n ch1 ch2 vdda
@@ -75,8 +75,19 @@ what stays open is listed in `signoff/pending`.
 
 The bias error is taken as the worst error from 1 us to 10 us after each
 event against the biased operating point of the same corner. The real-number
-model, the logic bench, the flow and the drawn core are not built yet, so
-their rows stand in `signoff/pending`.
+model, the logic bench and the flow are not built yet, so their rows stand in
+`signoff/pending`.
+
+## Drawn core
+
+`arasha_core` is now drawn by `layout/arasha_core.tcl` from the kit's Magic
+device generators, and both configurations simulate its extracted netlist in
+place of its three schematics. The figures above predate the drawing and come
+from the schematics. `signoff run signoff/arasha_core.toml` (DRC, LVS,
+extraction, the start-up bench of the core alone at the four corners and the
+layout fault) ended in `SIGNOFF PASS`, with an area of 27172 um². The floor
+plan, the matching, the labelled nets and the extracted wire loads are in
+`doc/layout.rst`.
 
 Time of one run of each bench in that run, eight single-threaded runs side
 by side on eight cores (the whole `.ci/run` took 14.3 minutes of wall time,
@@ -111,6 +122,12 @@ Settling step and tone at a corner (process tt, ss or ff, or a corner name of
     make bench CORNER=ss TEMP=-40 VDD=1.71
     make fft
 
+The drawn core (after `make`), its extracted netlist in
+`build/extracted/arasha_core.spice`, and the picture in `doc/`:
+
+    make layout extract
+    make layout-png
+
 Tests, then the whole sign-off:
 
     make check
@@ -129,6 +146,9 @@ reasons in `signoff/pending`.
 | ngspice 45 | every bench |
 | xschem | netlists of the leaf cells |
 | Yosys | synthesis of the phase generator onto sky130_fd_sc_hd |
+| Magic | the drawn core, from the kit's device generators; extraction and DRC under signoff |
+| Netgen | LVS of the drawn core, run by signoff |
+| KLayout (Python module) | DRC under signoff, and the picture of the layout |
 | SKY130 (sky130A) under `$PDK_ROOT` | device models and standard cells |
 | Python 3 with numpy and pytest | FFT, netlist conversion, unit tests |
 
