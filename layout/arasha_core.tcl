@@ -104,6 +104,8 @@ proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
+# metal 1 must pass a via1 by 0.03 um on two opposite sides, and the
+# generators' stripes are narrower than the via, so each via1 gets a pad
 proc via {cut x y} {
     switch $cut {
         via1 {
@@ -320,7 +322,7 @@ proc place {cell x y} {
 
 # one line of unit cells: source and drain tracks below, gate tracks above.
 # Returns the line's top and right edges, and adds each track to the block.
-proc draw_line {block tokens rail x0 y0 columns} {
+proc draw_line {block tokens rail x0 y0} {
     global cellinfo track_pitch track_width unit_gap model_gap tracks
 
     set units {}
@@ -391,7 +393,7 @@ proc draw_line {block tokens rail x0 y0 columns} {
 }
 
 # a group of lines in one guard ring, tied to the rail through its own track
-proc draw_group {block kind lines x0 y0 columns} {
+proc draw_group {block kind lines x0 y0} {
     global ring_margin tracks
     if {$kind eq "p"} {
         set rail vdda
@@ -406,7 +408,7 @@ proc draw_group {block kind lines x0 y0 columns} {
     set y [expr {$y0 + $inner}]
     set right $x0
     foreach tokens $lines {
-        lassign [draw_line $block $tokens $rail [expr {$x0 + $inner}] $y $columns] y line_right
+        lassign [draw_line $block $tokens $rail [expr {$x0 + $inner}] $y] y line_right
         set right [expr {max($right, $line_right)}]
     }
 
@@ -462,7 +464,7 @@ proc draw_block {block groups x0 y0 bus_lines} {
     incr x [u 1]
     set right $x
     foreach {kind lines} $groups {
-        lassign [draw_group $block $kind $lines $x $y $columns] top group_right
+        lassign [draw_group $block $kind $lines $x $y] top group_right
         set y [expr {$top + $ring_gap}]
         set right [expr {max($right, $group_right)}]
     }
