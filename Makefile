@@ -12,8 +12,8 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 
-.PHONY: all netlists bench fft test check pending crossings
-all: netlists phases
+.PHONY: all netlists layout extract layout-png bench fft test check pending crossings
+all: netlists phases layout
 
 include mk/phases.mk
 
@@ -24,6 +24,27 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+# magic can report a script error and still exit 0, so check the file
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: $(BUILD)/layout/arasha_core.gds
+
+$(BUILD)/layout/arasha_core.gds: layout/arasha_core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) $< > $(@D)/arasha_core.log 2>&1 < /dev/null
+	@! grep -i "error" $(@D)/arasha_core.log || { echo "magic failed, see $(@D)/arasha_core.log" >&2; exit 1; }
+	@test -s $@ || { echo "magic wrote no layout, see $(@D)/arasha_core.log" >&2; exit 1; }
+
+extract: layout netlists
+	signoff extract signoff/arasha_core.toml
+
+# klayout's python module
+PYTHON_EXE ?= python3
+
+layout-png: $(BUILD)/layout/arasha_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/arasha_core.png
 
 # process corner to the configuration's corner of that process; TEMP and VDD override it
 corner_tt := tt
@@ -59,8 +80,14 @@ crossings: all
 test:
 	python3 -m pytest -q tests
 
+# the drawn core's configuration runs beside the models configuration, and its log follows
 check: all test
-	signoff run $(CONFIG)
+	@mkdir -p $(BUILD)
+	signoff run signoff/arasha_core.toml > $(BUILD)/signoff_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); models=$$?; \
+	wait $$core; core_status=$$?; \
+	echo "== signoff run signoff/arasha_core.toml"; cat $(BUILD)/signoff_core.log; \
+	test $$models -eq 0 && test $$core_status -eq 0
 
 pending:
 	@cat signoff/pending
