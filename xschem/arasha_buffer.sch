@@ -17,8 +17,8 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=vbias}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=out}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdda}
 T {follower} 0 -70 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MF L=0.5 W=320 nf=40 mult=1 ad=46.4 as=48.72 pd=331.6 ps=348.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {own n-well tied to the source, so no body effect; wide for a low vsg that leaves the source room, hd3 -78 dBc at 1.5 mA into 3 pF} 60 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MF L=0.5 W=480 nf=60 mult=1 ad=69.6 as=71.92 pd=497.4 ps=513.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {own n-well tied to the source, so no body effect; W=480 for a low vsg that leaves the source 0.3 V at sf and -40 C} 60 -30 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l5 lab=out}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l7 lab=vssa}
@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 100 230 0 0 {name=l12 lab=vssa}
 C {devices/capa.sym} 200 200 0 0 {name=Cw3 value=5f}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l13 lab=vbias}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l14 lab=vssa}
-C {devices/capa.sym} 300 200 0 0 {name=Cwell value=60f}
+C {devices/capa.sym} 300 200 0 0 {name=Cwell value=90f}
 T {follower n-well to substrate} 340 170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 170 0 0 {name=l15 lab=out}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l16 lab=vssa}
