@@ -159,3 +159,18 @@ renames an inner net of the extracted netlist (``xbias_rs``) only where the
 core is instantiated at the top level of the deck. Both start-up benches now
 instantiate each copy of the core at the top level and copy the reference
 node into a plain vector before the loop that reads it.
+
+Buffer source headroom at sf and -40 C
+--------------------------------------
+
+The crossings run (``make crossings`` on the first drawn-core branch) gave a
+current-source Vsd of 0.289 V at sf, -40 C, 1.71 V and 0.298 V at ss, -40 C
+with the passives low, under the 0.3 V of the ``buffer_headroom`` row. The
+follower's Vsg is largest where the PMOS threshold is high and the mobility
+low. The follower was widened from W = 320 um (nf = 40) to W = 480 um
+(nf = 60) at the same length. A shorter length lowers Vsg more but costs
+gain (0.86 at fs, 85 C with L = 0.35 um, against the 0.91 row). The ``buffer``
+bench then gave 0.325 V at sf, -40 C and 0.340 V at ss, -40 C with the
+passives low, and the ``tone`` bench at tt gave 84.9 dB SFDR (78.9 dB
+before), because the lower overdrive also lowers the follower's third
+harmonic.
