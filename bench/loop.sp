@@ -1,54 +1,7 @@
 arasha loop: hold-loop and common-mode loop gain, broken at the opamp outputs
 .option num_threads=1
-.param vcmin=0.3
-
-* the hold configuration with its loops opened at the opamp outputs: a* opamp side,
-* b* the side of the cmfb inputs and the coupling capacitors
-.subckt holdloop ap an bp bn vdda vssa vddd vssd
-xbufp sp bufp vbuf vdda vssa arasha_buffer
-xbufn sn bufn vbuf vdda vssa arasha_buffer
-vsp sps vssa {vcmin}
-vsn sns vssa {vcmin}
-rsp sps sp 50
-rsn sns sn 50
-xswitches ph1 ph2 ph3 ph4 bufp bufn xp xn vop von topp topn vcmi eq
-+ out1p out1n out2p out2n ch1 ch2 vddd vssd vssa arasha_switches
-* phases held in hold, with channel 1 on
-rph1 ph1 vssd 1k
-rph2 ph2 vddd 1k
-rph3 ph3 vddd 1k
-rph4 ph4 vssd 1k
-ren en vddd 1k
-* the core's cells, wired as in arasha_core, with the opamp outputs brought out
-xopamp topn topp ap an eq vcmfb vbp vcasp vcasn vdda vssa arasha_opamp
-xcmfb bp bn vcmo vcmfb vbp vdda vssa arasha_cmfb
-xbias en vbp vcasp vcasn vbuf vcmi vcmo vdda vssa arasha_bias
-* the top plates and the output nodes carry only the charge of the last sample, so a
-* dc path of 1 Gohm stands for it in the operating point; each is transparent above 1 kHz.
-* vo is held at vcmi rather than at the signal level because a static phase cannot
-* bootstrap: with the gates of S_fb and S_ch at vddd this gives them an overdrive near,
-* though below, their bootstrapped one
-rdcp topp vcmi 1G
-rdcn topn vcmi 1G
-rdvp vop vcmi 1G
-rdvn von vcmi 1G
-xcsp topp xp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
-xcsn topn xn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
-xcop bp vop sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
-xcon bn von sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
-cbxp xp vssa 20f
-cbxn xn vssa 20f
-cbvop vop vssa 35f
-cbvon von vssa 35f
-cwtopp topp vssa 10f
-cwtopn topn vssa 10f
-xc1p out1p vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
-xc1n out1n vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
-xc2p out2p vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
-xc2n out2n vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
-cch1 ch1 vssd 50f
-cch2 ch2 vssd 50f
-.ends holdloop
+.include spice/arasha_core.spice
+.include bench/hold.spice
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
@@ -76,7 +29,7 @@ ic2n vssa ac2n dc 0 ac 1
 .control
 op
 let vsup = v(vdda)
-let vbp0 = v(xd1.vbp)
+let vbp0 = v(xd1.xcore.vbp)
 let vcm0 = (v(ad1p) + v(ad1n))/2
 if (vbp0 > 0.2) & (vbp0 < vsup - 0.5) & (vcm0 > 0.3) & (vcm0 < 1.0)
   echo "operating point: vbp $&vbp0 V, opamp output common mode $&vcm0 V"
@@ -84,6 +37,26 @@ else
   echo "not biased: vbp $&vbp0 V, opamp output common mode $&vcm0 V"
   quit 1
 end
+
+* the output nodes must sit at vcmi, and s_fb and s_ch1 must conduct there,
+* or the bench would measure an open loop
+let vcmi0 = v(xd1.vcmi)
+let drift = max(abs(v(xd1.vop) - vcmi0), abs(v(xd1.von) - vcmi0))
+echo "output nodes within $&drift V of vcmi ($&vcmi0 V)"
+if drift > 0.02
+  echo "output nodes not held at vcmi: no figure"
+  quit 1
+end
+foreach switch xmfb_p xmfb_n xmch1_p xmch1_n
+  let overdrive = @m.xd1.xswitches.{$switch}.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xd1.xswitches.{$switch}.msky130_fd_pr__nfet_01v8_lvt[vth]
+  let ron = 1/@m.xd1.xswitches.{$switch}.msky130_fd_pr__nfet_01v8_lvt[gds]
+  echo "$switch: overdrive $&overdrive V, on-resistance $&ron ohm"
+  if overdrive < 0.1
+    echo "$switch does not conduct: no figure"
+    quit 1
+  end
+end
+
 ac dec 40 1e4 1e10
 
 * return ratio from a unit voltage injection (vb1 on the far side, iv1 through the
@@ -96,14 +69,18 @@ let tddb = db(td)
 let tdph = 180/pi*cph(td)
 let tcdb = db(tc)
 let tcph = 180/pi*cph(tc)
-meas ac dm_dc_db find tddb at=1e4
+meas ac dc_gain_db find tddb at=1e4
 meas ac dm_ugf_hz when tddb=0 fall=1
 meas ac dm_phase find tdph at=dm_ugf_hz
-meas ac cm_dc_db find tcdb at=1e4
+meas ac cm_dc_gain_db find tcdb at=1e4
 meas ac cm_ugf_hz when tcdb=0 fall=1
 meas ac cm_phase find tcph at=cm_ugf_hz
+let ugf_mhz = dm_ugf_hz/1e6
+let cm_ugf_mhz = cm_ugf_hz/1e6
 let pm_deg = 180 + dm_phase
 let cm_pm_deg = 180 + cm_phase
+echo "ugf_mhz = $&ugf_mhz"
+echo "cm_ugf_mhz = $&cm_ugf_mhz"
 echo "pm_deg = $&pm_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
 .endc
