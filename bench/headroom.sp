@@ -26,7 +26,7 @@ end
 * signal path of the opamp and the cmfb pairs
 let headroom_min_v = 10
 set worst = none
-foreach device xopamp.xmt.msky130_fd_pr__pfet_01v8 xopamp.xm1.msky130_fd_pr__pfet_01v8_lvt xopamp.xm2.msky130_fd_pr__pfet_01v8_lvt xopamp.xm3.msky130_fd_pr__pfet_01v8_lvt xopamp.xm4.msky130_fd_pr__pfet_01v8_lvt xopamp.xm5.msky130_fd_pr__nfet_01v8_lvt xopamp.xm6.msky130_fd_pr__nfet_01v8_lvt xopamp.xm7.msky130_fd_pr__nfet_01v8 xopamp.xm8.msky130_fd_pr__nfet_01v8 xcmfb.xma1.msky130_fd_pr__pfet_01v8_lvt xcmfb.xma2.msky130_fd_pr__pfet_01v8_lvt xcmfb.xmb1.msky130_fd_pr__pfet_01v8_lvt xcmfb.xmb2.msky130_fd_pr__pfet_01v8_lvt
+foreach device xopamp.xmt.msky130_fd_pr__pfet_01v8 xopamp.xm1.msky130_fd_pr__pfet_01v8 xopamp.xm2.msky130_fd_pr__pfet_01v8 xopamp.xm3.msky130_fd_pr__pfet_01v8_lvt xopamp.xm4.msky130_fd_pr__pfet_01v8_lvt xopamp.xm5.msky130_fd_pr__nfet_01v8_lvt xopamp.xm6.msky130_fd_pr__nfet_01v8_lvt xopamp.xm7.msky130_fd_pr__nfet_01v8_lvt xopamp.xm8.msky130_fd_pr__nfet_01v8_lvt xcmfb.xma1.msky130_fd_pr__pfet_01v8_lvt xcmfb.xma2.msky130_fd_pr__pfet_01v8_lvt xcmfb.xmb1.msky130_fd_pr__pfet_01v8_lvt xcmfb.xmb2.msky130_fd_pr__pfet_01v8_lvt
   let vds = abs(@m.xh.xcore.{$device}[vds])
   let vdsat = abs(@m.xh.xcore.{$device}[vdsat])
   let margin = vds - vdsat

@@ -24,14 +24,15 @@ ren en vddd 1k
 xcore topn topp ap an bp bn eq en vcmi vbuf vdda vssa arasha_core
 
 * In hold the top plates and the output nodes carry only the charge of the last
-* sample. An inductor to vcmi stands for it: the operating point sits exactly at
-* vcmi whatever the leakage, and the path is open above a few hundred Hz. 10 Mohm
-* was too weak, because at ff and 85 C the S_fb bootstrap's reset device leaks
-* 16 nA into vop through its track device.
+* sample. An inductor stands for it, so the operating point is exact whatever the
+* leakage, and the path is open above a few hundred Hz. 10 Mohm was too weak,
+* because at ff and 85 C the S_fb bootstrap's reset device leaks 16 nA into vop.
+* vop and von sit at vssa, where S_fb and S_ch with their gates at vddd have
+* exactly the gate drive that the bootstrap gives them at a 0 V signal.
 ldcp topp vcmi 1meg
 ldcn topn vcmi 1meg
-ldvp vop vcmi 1meg
-ldvn von vcmi 1meg
+ldvp vop vssa 1meg
+ldvn von vssa 1meg
 
 * capacitors and loads
 xcsp topp xp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1

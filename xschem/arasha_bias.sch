@@ -114,17 +114,17 @@ C {devices/lab_pin.sym} 420 930 0 0 {name=l62 lab=vbuf}
 C {devices/lab_pin.sym} 420 900 0 0 {name=l63 lab=vdda}
 
 T {vcmi, tail and input pair replica} -20 1100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R2 W=0.35 L=17.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R2 W=0.35 L=17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l64 lab=vdda}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l65 lab=ptail}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l66 lab=vssa}
-T {tail vsd, 0.44 V at tt and 0.31 V at ss and -40 C} -20 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1200 0 0 {name=MC1 L=0.5 W=12.8 nf=2 mult=1 ad=1.856 as=3.712 pd=13.38 ps=26.76 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {tail vsd, 0.25 V to 0.39 V over corners} -20 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MC1 L=0.35 W=13.72 nf=2 mult=1 ad=1.9894 as=3.9788 pd=14.3 ps=28.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1170 0 0 {name=l67 lab=ptail}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l68 lab=vcmr}
 C {devices/lab_pin.sym} 220 1230 0 0 {name=l69 lab=vcmr}
 C {devices/lab_pin.sym} 220 1200 0 0 {name=l70 lab=vdda}
-T {pair density at 25 uA, body on vdda as in the opamp} 180 1280 0 0 0.2 0.2 {}
+T {pair type and density at 25 uA, body on vdda as in the opamp} 180 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MC2 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l71 lab=vcmr}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l72 lab=vn}
@@ -172,17 +172,17 @@ C {devices/lab_pin.sym} 1800 1230 0 0 {name=l100 lab=vcmi}
 T {4 pF decoupling, bottom plate on vcmi} 1780 1250 0 0 0.2 0.2 {}
 
 T {vcasp, tail, pair and cascode replica} -20 1400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=R3 W=0.35 L=17.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=R3 W=0.35 L=17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l101 lab=vdda}
 C {devices/lab_pin.sym} 0 1530 0 0 {name=l102 lab=ptail2}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l103 lab=vssa}
 T {copy of R2} -20 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=R4 W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=R4 W=0.35 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1470 0 0 {name=l104 lab=ptail2}
 C {devices/lab_pin.sym} 200 1530 0 0 {name=l105 lab=pdrain}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=l106 lab=vssa}
-T {pair vsd, about vdsat + 0.1 V} 180 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=MQ1 L=0.5 W=12.8 nf=2 mult=1 ad=1.856 as=3.712 pd=13.38 ps=26.76 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {pair vsd, about vdsat + 0.13 V} 180 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=MQ1 L=0.5 W=18.28 nf=2 mult=1 ad=2.6506 as=5.3012 pd=18.86 ps=37.72 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 1470 0 0 {name=l107 lab=pdrain}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l108 lab=vcasp}
 C {devices/lab_pin.sym} 420 1530 0 0 {name=l109 lab=vcasp}
@@ -207,17 +207,17 @@ C {devices/lab_pin.sym} -20 1800 0 0 {name=l120 lab=vbp}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l121 lab=vcasn}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l122 lab=vdda}
 T {one unit} -20 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1800 0 0 {name=MN2 L=0.5 W=4.8 nf=1 mult=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1800 0 0 {name=MN2 L=0.5 W=6.86 nf=1 mult=1 ad=1.9894 as=1.9894 pd=14.3 ps=14.3 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 1770 0 0 {name=l123 lab=vcasn}
 C {devices/lab_pin.sym} 180 1800 0 0 {name=l124 lab=vcasn}
 C {devices/lab_pin.sym} 220 1830 0 0 {name=l125 lab=nload}
 C {devices/lab_pin.sym} 220 1800 0 0 {name=l126 lab=vssa}
 T {cascode density at 25 uA} 180 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1800 0 0 {name=R5 W=0.35 L=11 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 1800 0 0 {name=R5 W=0.35 L=8.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1770 0 0 {name=l127 lab=nload}
 C {devices/lab_pin.sym} 400 1830 0 0 {name=l128 lab=vssa}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l129 lab=vssa}
-T {load vds, about vdsat + 0.1 V} 380 1850 0 0 0.2 0.2 {}
+T {load vds, about vdsat + 0.08 V} 380 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=MN3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1770 0 0 {name=l130 lab=vcasn}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l131 lab=enb}

@@ -12,13 +12,13 @@ C {devices/iopin.sym} -400 40 0 0 {name=p5 lab=vbp}
 C {devices/iopin.sym} -400 80 0 0 {name=p6 lab=vdda}
 C {devices/iopin.sym} -400 120 0 0 {name=p7 lab=vssa}
 T {tails} 0 -270 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MTA L=1 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {one bias unit, 25 uA} 60 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MTA L=1 W=24 nf=2 mult=1 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {two bias units, 50 uA} 60 -230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdda}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=ta}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MTB L=1 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MTB L=1 W=24 nf=2 mult=1 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l5 lab=vdda}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l6 lab=vbp}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l7 lab=tb}
@@ -46,14 +46,14 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l22 lab=vcmo}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l23 lab=vcmfb}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l24 lab=vdda}
 T {diodes} 0 130 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MDA L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MDA L=0.35 W=6.86 nf=2 mult=1 ad=0.9947 as=1.9894 pd=7.44 ps=14.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {dummy side, matches MDB so both pairs see one drain level} 60 170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l25 lab=na}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l26 lab=na}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l27 lab=vssa}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l28 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MDB L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {a fifth of each opamp load, so 25 uA here sets 125 uA there} 360 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 200 0 0 {name=MDB L=0.35 W=6.86 nf=2 mult=1 ad=0.9947 as=1.9894 pd=7.44 ps=14.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {two sevenths of each opamp load, so 50 uA here sets 175 uA there} 360 170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l29 lab=vcmfb}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l30 lab=vcmfb}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l31 lab=vssa}

@@ -16,56 +16,56 @@ C {devices/iopin.sym} -400 120 0 0 {name=p9 lab=vcasn}
 C {devices/iopin.sym} -400 160 0 0 {name=p10 lab=vdda}
 C {devices/iopin.sym} -400 200 0 0 {name=p11 lab=vssa}
 T {tail} 0 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -350 0 0 {name=MT L=1 W=120 nf=10 mult=1 ad=17.4 as=20.88 pd=122.9 ps=147.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {ten bias units of 25 uA; L=1 for output resistance} 60 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -350 0 0 {name=MT L=1 W=168 nf=14 mult=1 ad=24.36 as=27.84 pd=172.06 ps=196.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fourteen bias units of 25 uA; L=1 for output resistance} 60 -380 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -380 0 0 {name=l1 lab=vdda}
 C {devices/lab_pin.sym} -20 -350 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 -320 0 0 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 -350 0 0 {name=l4 lab=vdda}
 T {input pair} 0 -270 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M1 L=0.5 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {lvt so the pair fits under a 0.6 V vcmi; gm/id near 10 for 1.2 mS} 60 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 L=0.35 W=96 nf=12 mult=1 ad=13.92 as=16.24 pd=99.48 ps=116.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {standard vt, so vcmi sits near 0.3 V and leaves the tail its drop} 60 -230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l5 lab=tail}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 lab=inp}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l7 lab=d1}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l8 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M2 L=0.5 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M2 L=0.35 W=96 nf=12 mult=1 ad=13.92 as=16.24 pd=99.48 ps=116.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l11 lab=d2}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l12 lab=vdda}
 T {pmos cascodes} 0 -70 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=0.5 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {as wide as the pair; L=0.5 because L=0.35 left the gain at 33 dB} 60 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=0.5 W=128 nf=16 mult=1 ad=18.56 as=20.88 pd=132.64 ps=149.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {wide for a low vdsat at 175 uA; L=0.5 for gain} 60 -30 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l13 lab=d1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l14 lab=vcasp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l15 lab=outn}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l16 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M4 L=0.5 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M4 L=0.5 W=128 nf=16 mult=1 ad=18.56 as=20.88 pd=132.64 ps=149.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l17 lab=d2}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l18 lab=vcasp}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l19 lab=outp}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l20 lab=vdda}
 T {nmos cascodes} 0 130 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M5 L=0.5 W=24 nf=6 mult=1 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {lvt, vdsat 0.14 V at 125 uA} 60 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M5 L=0.5 W=48 nf=8 mult=1 ad=6.96 as=8.7 pd=50.32 ps=62.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, vdsat 0.08 V to 0.16 V at 175 uA} 60 170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l21 lab=outn}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l22 lab=vcasn}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l23 lab=s5}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l24 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M6 L=0.5 W=24 nf=6 mult=1 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M6 L=0.5 W=48 nf=8 mult=1 ad=6.96 as=8.7 pd=50.32 ps=62.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l25 lab=outp}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l26 lab=vcasn}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l27 lab=s6}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l28 lab=vssa}
 T {nmos loads} 0 330 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M7 L=0.5 W=15 nf=5 mult=1 ad=2.61 as=2.61 pd=19.74 ps=19.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {five times the cmfb diode; short, so the cmfb pole at their gates stays high} 60 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=M7 L=0.35 W=24 nf=8 mult=1 ad=3.48 as=4.35 pd=26.32 ps=32.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, so the cmfb pairs keep their vsd; 3.5 times the cmfb diode} 60 370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l29 lab=s5}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l30 lab=vcmfb}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l31 lab=vssa}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l32 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M8 L=0.5 W=15 nf=5 mult=1 ad=2.61 as=2.61 pd=19.74 ps=19.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=M8 L=0.35 W=24 nf=8 mult=1 ad=3.48 as=4.35 pd=26.32 ps=32.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l33 lab=s6}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l34 lab=vcmfb}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l35 lab=vssa}
