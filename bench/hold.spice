@@ -1,4 +1,3 @@
-* hold configuration of the sha with the phases held in hold and channel 1 on.
 * ap and an are the opamp outputs, bp and bn the cmfb inputs and the tops of co
 .subckt holdloop ap an bp bn vdda vssa vddd vssd
 .param vcmin=0.3
@@ -11,7 +10,7 @@ vsn sns vssa {vcmin}
 rsp sps sp 50
 rsn sns sn 50
 
-* switches with static phases
+* switches, phases held in hold with channel 1 on
 xswitches ph1 ph2 ph3 ph4 bufp bufn xp xn vop von topp topn vcmi eq
 + out1p out1n out2p out2n ch1 ch2 vddd vssd vssa arasha_switches
 rph1 ph1 vssd 1k
@@ -23,11 +22,11 @@ ren en vddd 1k
 * the p side's cs goes to the inverting input
 xcore topn topp ap an bp bn eq en vcmi vbuf vdda vssa arasha_core
 
-* In hold the top plates and the output nodes carry only the charge of the last
-* sample. An inductor stands for it, so the operating point is exact whatever the
-* leakage, and the path is open above a few hundred Hz. 10 Mohm was too weak,
-* because at ff and 85 C the S_fb bootstrap's reset device leaks 16 nA into vop.
-* vop and von sit at vssa, where S_fb and S_ch with their gates at vddd have
+* in hold the top plates and the output nodes carry only the charge of the last
+* sample. an inductor stands for it, so the operating point is exact whatever the
+* leakage, and the path is open above a few hundred hz. 10 Mohm was too weak,
+* because at ff and 85 C the s_fb bootstrap's reset device leaks 16 nA into vop.
+* vop and von sit at vssa, where s_fb and s_ch with their gates at vddd have
 * exactly the gate drive that the bootstrap gives them at a 0 V signal.
 ldcp topp vcmi 1meg
 ldcn topn vcmi 1meg

@@ -94,35 +94,41 @@ picofarads.
 vcmi
 ~~~~
 
-R2 (0.35 um by 17.5 um) carries 25 uA from ``vdda`` and sets the replica tail
+R2 (0.35 um by 17 um) carries 25 uA from ``vdda`` and sets the replica tail
 node. MC1 is one opamp input device at the same current density
-(pfet_01v8_lvt, W = 12.8 um, L = 0.5 um, nf = 2), diode connected, with its
+(pfet_01v8, W = 13.72 um, L = 0.35 um, nf = 2), diode connected, with its
 body on ``vdda`` as in the opamp. Its drain ``vcmr`` is the level that keeps
-the opamp tail at the drop of R2, 0.44 V at tt and 0.31 V at ss and -40 C.
-The follower MC5 (nfet_01v8_lvt, W = 16 um, 100 uA) drives ``vcmi`` from
-``vcmr``. MC4 has a quarter of its width at a quarter of its current, so its
-gate-source voltage lifts ``vcmr`` by the drop of the follower. The
-output resistance is 0.63 kohm to 0.81 kohm. With the decoupling the node
-settles a top-plate kick with a time constant of 3 ns to 5 ns, well inside the
-25 ns sampling period.
+the opamp tail at the drop of R2. The follower MC5 (nfet_01v8_lvt, W = 16 um,
+100 uA) drives ``vcmi`` from ``vcmr``. MC4 has a quarter of its width at a
+quarter of its current, so its gate-source voltage lifts ``vcmr`` by the drop
+of the follower. The input pair is standard-Vt so that ``vcmi`` sits near
+0.3 V. An lvt pair put ``vcmi`` near 0.75 V at -40 C, where S_top, gated at
+vddd, kept only 0.2 V of overdrive, and left no room to shorten the tail drop.
 
 vcasp and vcasn
 ~~~~~~~~~~~~~~~
 
-R3 is a copy of R2, and R4 (12 um) adds the source-drain voltage of the input
-pair, about vdsat + 0.1 V. MQ1 is a diode-connected copy of the PMOS cascode at
-its density, so ``vcasp`` is one cascode gate-source voltage below the replica
-pair drain.
+R3 is a copy of R2 and must change with it. R4 (7 um) adds the source-drain
+voltage of the input pair. MQ1 is a diode-connected copy of the PMOS cascode at
+its density (pfet_01v8_lvt, W = 18.28 um, L = 0.5 um), so ``vcasp`` is one
+cascode gate-source voltage below the replica pair drain. The PMOS cascode
+takes what is left of the supply above the output common mode, so its margin
+is smallest at 1.71 V.
 
 For ``vcasn``, one unit feeds MN2, a diode-connected copy of the NMOS cascode
-at its density (nfet_01v8_lvt, W = 4.8 um, L = 0.5 um), stacked on R5
-(11 um). The drop of R5 is the drain-source voltage that the NMOS load keeps,
-again about vdsat + 0.1 V.
+at its density (nfet_01v8_lvt, W = 6.86 um, L = 0.5 um), stacked on R5
+(8.5 um). The drop of R5 is the drain-source voltage that the NMOS load keeps.
+
+Every drop on a res_high_po resistor scales with the saturation voltage of the
+devices, so each margin grows from cold to hot. R2, R4 and R5 are set so that
+the smallest margin of each device group, taken over the four corners at
+-40 C and 85 C and at 1.71 V and 1.89 V, is 0.07 V to 0.08 V (``headroom``
+bench, table below).
 
 vcmo
 ~~~~
 
-One unit feeds MO2, a cascode-type device at a fifth of the cascode density
+One unit feeds MO2, a cascode-type device at under a third of the cascode density
 (W = 24 um, nf = 6), stacked on R6 (1 um). The gate-source voltage of MO2 falls
 with temperature while the drop of R6 rises, so ``vcmo`` stays between 0.60 V
 and 0.64 V at every corner. That is near the middle of the opamp output range,
@@ -144,10 +150,6 @@ Testbenches
 its real loads: the opamp, the CMFB and both input buffers. The opamp sits in
 the sampling phase, with its outputs equalized, and an S_top device on each
 side connects a 1 pF MIM sampling capacitor to ``vcmi``.
-
-The operating-point table below was made during design by a deck that loaded
-the block with copies of the opamp, CMFB and buffer devices at their sizes
-(the follower was a smaller copy). That deck is not part of the project.
 
 The start-up bench checks the reference current of the operating point against the
 constant-gm design value, 25 uA scaled by (3.85 kohm / R1)^2 with R1 read from
@@ -173,8 +175,9 @@ start-up error.
 Results
 -------
 
-Schematic netlist, figures from ``signoff sim`` of the two benches at each
-corner. Voltages are in V.
+Schematic netlist. The levels come from the operating point of the ``loop``
+bench (hold configuration) and the start-up figures from the ``startup``
+bench, each from ``signoff sim signoff/arasha.toml BENCH --corner CORNER``.
 
 .. list-table::
    :header-rows: 1
@@ -184,130 +187,111 @@ corner. Voltages are in V.
      - ss_cold
      - ss_hot
      - ff_cold
-   * - reference current (uA)
-     - 25.1
-     - 17.3
-     - 24.9
-     - 24.1
-   * - ``vbp``
+   * - ``vbp`` (V)
      - 0.550
      - 0.405
      - 0.519
      - 0.579
-   * - ``vbuf``
-     - 0.554
-     - 0.408
-     - 0.523
-     - 0.582
-   * - ``vcasp``
-     - 0.350
-     - 0.326
-     - 0.224
-     - 0.560
-   * - ``vcasn``
-     - 0.982
-     - 0.923
-     - 1.027
-     - 0.921
-   * - ``vcmi``
-     - 0.670
-     - 0.569
-     - 0.532
-     - 0.830
-   * - ``vcmo``
+   * - ``vcasp`` (V)
+     - 0.509
+     - 0.447
+     - 0.354
+     - 0.702
+   * - ``vcasn`` (V)
+     - 0.880
+     - 0.845
+     - 0.914
+     - 0.837
+   * - ``vcmi`` (V)
+     - 0.286
+     - 0.223
+     - 0.254
+     - 0.357
+   * - ``vcmo`` (V)
      - 0.602
      - 0.636
      - 0.601
      - 0.607
-   * - opamp tail current (uA)
-     - 243
-     - 166
-     - 242
-     - 230
-   * - buffer source current (uA)
-     - 1442
-     - 974
-     - 1427
-     - 1373
-   * - ``tail_vsd_v``
-     - 0.443
-     - 0.309
-     - 0.482
-     - 0.373
-   * - ``pair_vsd_margin_v``
-     - 0.105
-     - 0.102
-     - 0.065
-     - 0.101
-   * - PMOS cascode margin
-     - 0.289
-     - 0.426
-     - 0.151
-     - 0.516
-   * - NMOS cascode margin
-     - 0.188
-     - 0.339
-     - 0.126
-     - 0.275
-   * - ``load_vds_margin_v``
-     - 0.123
-     - 0.099
-     - 0.128
-     - 0.110
-   * - ``stop_overdrive_v``
-     - 0.446
-     - 0.348
-     - 0.520
-     - 0.340
-   * - ``bias_power_mw``
+   * - opamp output common mode (V)
+     - 0.633
      - 0.667
-     - 0.434
-     - 0.622
-     - 0.672
-   * - start-up current (nA)
-     - 545
-     - 409
-     - 372
-     - 797
-   * - ``vcmi`` output resistance (ohm)
-     - 721
-     - 795
-     - 812
-     - 628
-   * - ``vcmi`` time constant (ns)
-     - 4.1
-     - 5.1
-     - 5.3
-     - 3.1
+     - 0.631
+     - 0.639
+   * - opamp tail current (uA)
+     - 339
+     - 231
+     - 336
+     - 321
+   * - S_top overdrive (V)
+     - 0.86
+     - 0.74
+     - 0.83
+     - 0.85
    * - ``enable_error_pct``
-     - 1.8e-10
-     - 9.1e-11
-     - 4.9e-7
-     - 9.6e-11
+     - 1.3e-10
+     - 0.020
+     - 6.7e-11
+     - 4.1e-11
    * - ``ramp_error_pct``
-     - 1.9e-10
      - 1.1e-10
-     - 4.9e-7
-     - 8.3e-11
+     - 0.020
+     - 5.6e-11
+     - 5.7e-11
    * - ``enable_settle_ns``
-     - 120
      - 140
-     - 130
-     - 90
+     - 160
+     - 170
+     - 120
    * - ``ramp_settle_ns``
      - 0
      - 0
      - 0
      - 0
 
-Each margin is the source-drain or drain-source voltage minus the vdsat that
-the model reports for that opamp device. ``stop_overdrive_v`` is vddd minus
-``vcmi`` minus the threshold of S_top with its body effect. A ramp settling
-time of 0 means that every quantity was already within 5 % when the supply
-reached its final value.
+The S_top overdrive is vddd less ``vcmi`` less the threshold of S_top with its
+body effect. A ramp settling time of 0 means that every quantity was already
+within 5 % when the supply reached its final value. At ss_cold both start-up
+errors read 0.020 % from 1 us to 10 us, a fixed offset between the transient
+and the operating point rather than a slow start.
 
-One run of the start-up bench takes about 3 s of CPU time and one run of the
-levels bench about 2 s.
+The ``headroom`` bench reads |Vds| less |Vdsat| of the opamp's signal path and
+the CMFB pairs in hold, with the model's Vdsat. The smallest margin of each
+group over tt, ss and ff, each at -40 C and 85 C and at 1.71 V and 1.89 V
+(``signoff sim signoff/arasha.toml headroom --corner CORNER``, which runs the
+four conditions of the row):
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - smallest margin (V)
+     - where
+   * - tail MT
+     - 0.076
+     - ff, -40 C, 1.71 V
+   * - input pair M1, M2
+     - 0.080
+     - ss, -40 C, 1.89 V
+   * - PMOS cascodes M3, M4
+     - 0.133
+     - ff, 85 C, 1.71 V
+   * - NMOS cascodes M5, M6
+     - 0.161
+     - ff, 85 C, 1.89 V
+   * - NMOS loads M7, M8
+     - 0.080
+     - ss, -40 C, 1.71 V
+   * - CMFB pairs MA1 to MB2
+     - 0.153
+     - ff, 85 C, 1.71 V
+
+Note that the replica sinks MC2, MQ2 and MC6 (unit nfet_01v8 fingers) sit at
+``vcmr``, ``vcasp`` and ``vcmi``, 0.22 V to 0.45 V above ground. At 85 C
+their margin falls to 0.01 V to 0.03 V at ss_hot and MC2 enters triode at ff,
+85 C and 1.71 V (-0.01 V), so the drop on R2 runs 10 % to 20 % below that on
+R3. The headroom rows still hold there. With the passives at their low corner
+and 85 C and 1.71 V, the same error leaves the PMOS cascode -0.007 V (fs) and
+the tail 0.034 V (ss), from a scratch configuration of those crossings.
 
 Planted fault
 -------------

@@ -116,3 +116,52 @@ The first ``tone`` run at tt had not finished after 20 minutes. Profiling a
 334 transistors) takes about 80 % of the CPU time: 27.8 s with it against
 4.9 s with the phases from sources. The logic must stay at transistor level
 in the whole-circuit benches, so the tone bench has a time-out of 40 minutes.
+
+Loop bench held by 10 Mohm
+--------------------------
+
+With 10 Mohm from vop and von to vcmi, ``signoff sim signoff/arasha.toml loop
+--corner ff_cold --at temp=85 --at vdd=1.71`` left vop 0.16 V above vcmi and
+stopped at its operating-point check. The reset device of the S_fb bootstrap
+leaks 16 nA at that crossing, and the track device passes it to vop. A
+resistor low enough to hold that current within 20 mV (1.2 Mohm) would shape
+the loop gain up to about 100 kHz, where the DC loop gain is read. The hold nodes are now tied by
+1 MH inductors, which set the operating point exactly and are open above a
+few hundred Hz.
+
+Loop bench switches off at -40 C
+--------------------------------
+
+With vop held at vcmi and the S_fb and S_ch gates at vddd, the loop bench at
+tt, -40 C and 1.71 V stopped because S_fb had 0.05 V of overdrive. A first
+redesign of the core had raised vcmi to 0.74 V there. vop and von are now
+held at vssa, where a gate at vddd is exactly the bootstrapped gate of a 0 V
+signal. That drive is higher than at the real signal level, so the bench
+reads the switches' on-resistance low (76 ohm at ss_cold).
+
+More tail current without new levels
+------------------------------------
+
+Raising the opamp tail from ten to fourteen units with every other size kept
+cut the headroom at ff, 85 C and 1.71 V to -0.10 V (PMOS cascode, 0.21 V
+against a Vdsat of 0.31 V), and the loop gain there fell to 12 dB, in the
+``loop`` and ``headroom`` runs at that crossing. The cascodes and loads were
+widened for the new current, and the resistor drops of the replicas were set
+again.
+
+Input-pair replica without its lvt
+----------------------------------
+
+With the lvt input pair at W = 96 um, L = 0.35 um, vcmi rose to 0.78 V at
+ff, -40 C and 1.71 V and left S_top 0.21 V of overdrive. Shortening the tail
+drop to give the cascode room would have raised vcmi further and taken S_top
+below the 0.2 V that it needs. The pair and
+its replica MC1 are now pfet_01v8, which puts vcmi near 0.3 V and leaves
+S_top 0.69 V to 0.91 V of overdrive over the corners.
+
+Replica resistor left behind
+----------------------------
+
+R3 is a copy of R2 and was left at 17.5 um when R2 was shortened, so the
+pair took 0.54 V and the PMOS cascode kept 0 V above its Vdsat at ff, 85 C
+and 1.71 V (``headroom`` run of that design). R2 and R3 now change together.

@@ -97,3 +97,57 @@ and the bench or run that covers it. A bench named here is a deck under
        ``bias_ramp``, ``bias_enable_final``, ``bias_ramp_final``), and the
        planted fault ``tests/faults/bias_startup.patch``, whose dead reference
        reads 416 % at tt.
+
+The first circuit was reviewed in the same way once it had landed. The rows
+below are the findings on the core and its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - RV2
+     - At ff, 85 C and 1.71 V the PMOS cascode kept 0.27 V against a Vdsat
+       of 0.25 V, the input pair 0.29 V against 0.26 V, and a CMFB pair
+       device was in triode, because ``vcasp`` hangs from ``vdda`` while the
+       output common mode is pinned.
+     - thin margin
+     - Standard-Vt input pair and replica, wider cascodes, lvt loads and
+       CMFB diodes, and the replica drops of the tail, the pair and the loads
+       set again for the new current.
+     - ``headroom`` bench, row ``headroom`` (at least 0.05 V) at every corner
+       at -40 C and 85 C and at 1.71 V and 1.89 V.
+   * - RV3
+     - Hold error 0.077 % at ss_hot, which the extracted core's capacitance
+       would raise to about 0.1 %.
+     - thin margin
+     - Opamp tail from ten to fourteen units (350 uA), with the loop
+       bandwidth at ss_hot up from 83 MHz to 134 MHz.
+     - ``settle`` bench at every corner, at most 0.05 % on the schematic.
+   * - RV4
+     - Common-mode margin 63 degrees at ff_cold, falling about 0.12 degrees
+       for each fF on ``vcmfb``.
+     - thin margin
+     - CMFB tails at two units and its diodes at 3.5:1 to the loads
+       instead of 5:1, which moves the ``vcmfb`` pole up.
+     - ``loop`` bench at every corner, at least 65 degrees on the schematic.
+   * - RV5
+     - At ss_cold the differential return ratio flattened between 100 MHz and
+       500 MHz and the margin read 104 degrees.
+     - minor
+     - The zero is the channel switch's on-resistance with CL, documented in
+       ``doc/hold_loop.rst``. The loop bench prints ``ugf_mhz`` and
+       ``dc_gain_db``.
+     - Bypass runs in ``doc/hold_loop.rst``, ``settle`` bench.
+   * - RV6
+     - The loop bench held vop through 1 Gohm, leakage set it, and at ff,
+       85 C and 1.71 V S_fb and S_ch were off.
+     - untrue figure
+     - Inductors set the hold nodes exactly, vop at vssa gives the switches
+       their bootstrapped drive, and the bench stops when S_fb or S_ch1 does
+       not conduct.
+     - ``loop`` bench at every corner and at the crossings.

@@ -118,7 +118,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R2 W=0.35 L=17 model=res_high_
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l64 lab=vdda}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l65 lab=ptail}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l66 lab=vssa}
-T {tail vsd, 0.25 V to 0.39 V over corners} -20 1250 0 0 0.2 0.2 {}
+T {tail vsd, 0.25 V to 0.38 V over corners} -20 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MC1 L=0.35 W=13.72 nf=2 mult=1 ad=1.9894 as=3.9788 pd=14.3 ps=28.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1170 0 0 {name=l67 lab=ptail}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l68 lab=vcmr}
@@ -181,7 +181,7 @@ C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=R4 W=0.35 L=7 model=res_high
 C {devices/lab_pin.sym} 200 1470 0 0 {name=l104 lab=ptail2}
 C {devices/lab_pin.sym} 200 1530 0 0 {name=l105 lab=pdrain}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=l106 lab=vssa}
-T {pair vsd, about vdsat + 0.13 V} 180 1550 0 0 0.2 0.2 {}
+T {pair vsd, vdsat + 0.09 V to 0.2 V} 180 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=MQ1 L=0.5 W=18.28 nf=2 mult=1 ad=2.6506 as=5.3012 pd=18.86 ps=37.72 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 1470 0 0 {name=l107 lab=pdrain}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l108 lab=vcasp}
@@ -217,7 +217,7 @@ C {sky130_fd_pr/res_high_po.sym} 400 1800 0 0 {name=R5 W=0.35 L=8.5 model=res_hi
 C {devices/lab_pin.sym} 400 1770 0 0 {name=l127 lab=nload}
 C {devices/lab_pin.sym} 400 1830 0 0 {name=l128 lab=vssa}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l129 lab=vssa}
-T {load vds, about vdsat + 0.08 V} 380 1850 0 0 0.2 0.2 {}
+T {load vds, vdsat + 0.08 V to 0.12 V} 380 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=MN3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1770 0 0 {name=l130 lab=vcasn}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l131 lab=enb}
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 220 2070 0 0 {name=l138 lab=vcmo}
 C {devices/lab_pin.sym} 180 2100 0 0 {name=l139 lab=vcmo}
 C {devices/lab_pin.sym} 220 2130 0 0 {name=l140 lab=oload}
 C {devices/lab_pin.sym} 220 2100 0 0 {name=l141 lab=vssa}
-T {cascode type at a fifth of its density, whose falling vgs offsets the rising drop on R6 over temperature} 180 2150 0 0 0.2 0.2 {}
+T {cascode type at under a third of its density, whose falling vgs offsets the rising drop on R6 over temperature} 180 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 2100 0 0 {name=R6 W=0.35 L=1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 2070 0 0 {name=l142 lab=oload}
 C {devices/lab_pin.sym} 400 2130 0 0 {name=l143 lab=vssa}

@@ -32,7 +32,7 @@ its output moves by tens of millivolts.
 | cell | source | function |
 |---|---|---|
 | `arasha_buffer` | `xschem/arasha_buffer.sch` | B1 and B2, pfet_01v8_lvt source follower in its own n-well, 1.5 mA |
-| `arasha_opamp` | `xschem/arasha_opamp.sch` | PMOS-input telescopic cascode, 250 uA, output equalizer M10 |
+| `arasha_opamp` | `xschem/arasha_opamp.sch` | PMOS-input telescopic cascode, 350 uA, output equalizer M10 |
 | `arasha_cmfb` | `xschem/arasha_cmfb.sch` | continuous-time CMFB, two source-coupled pairs against vcmo |
 | `arasha_bias` | `xschem/arasha_bias.sch` | constant-gm reference with start-up and enable, cascode biases, vcmi and vcmo |
 | `arasha_switches` | `xschem/arasha_switches.sch` | bootstrapped S_in, S_pre, S_fb, S_ch1, S_ch2, plain S_top, drivers |
@@ -72,6 +72,26 @@ mismatch.
 
 That run ended in `SIGNOFF OPEN`: every row that has a bench is met, and
 what stays open is listed in `signoff/pending`.
+
+The opamp, CMFB and bias were redesigned after that run for the review
+findings RV2 to RV6 (`doc/hold_loop.rst`, `doc/bias.rst`), and the figures
+above predate it. Single-bench runs of the redesigned core on the schematic,
+each `signoff sim signoff/arasha.toml BENCH --corner CORNER`, gave:
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| SFDR, 9.375 MHz at 40 MS/s (dB) | at least 60 | 79.3 | | 72.3 | |
+| output, differential (Vpp) | at least 1.0 | 1.048 | | 1.048 | |
+| hold error (% of 1 V) | at most 0.1 | 0.0009 | 0.0062 | 0.0096 | 0.0003 |
+| hold-loop phase margin (deg) | at least 55 | 85.4 | 87.2 | 86.7 | 85.0 |
+| common-mode loop phase margin (deg) | at least 55 | 74.5 | 75.8 | 75.9 | 73.1 |
+| headroom over -40 C, 85 C, 1.71 V and 1.89 V (V) | at least 0.05 | 0.082 | 0.080 | 0.080 | 0.076 |
+| channel offset, worst of 16 mismatch samples (mV) | at most 3 | 0.25 | | | |
+| supply power, vdda and vddd (mW) | at most 28 | 6.84 | | | |
+
+The headroom row runs each corner's process at both temperature ends and both
+supply ends, so ss_cold and ss_hot share their four runs. The startup bench
+still meets its rows at the four corners.
 
 The bias error is taken as the worst error from 1 us to 10 us after each
 event against the biased operating point of the same corner. The real-number
