@@ -1,6 +1,5 @@
 arasha headroom: |vds| above |vdsat| of the opamp and cmfb devices in hold
 .option num_threads=1
-.include spice/arasha_core.spice
 .include bench/hold.spice
 
 vdda vdda 0 {vdd}
@@ -8,13 +7,18 @@ vddd vddd 0 {vdd}
 vssa vssa 0 0
 vssd vssd 0 0
 
-* loops closed: the opamp outputs drive the cmfb and co
-xh outp outn outp outn vdda vssa vddd vssd holdloop
+* loops closed: the opamp outputs drive the cmfb and co. The core's three cells are
+* wired here as in arasha_core, because vdsat can be read only from the schematic's
+* devices, and the extracted core is renumbered.
+xenv outp outn outp outn topp topn eq en vcmi vbuf vdda vssa vddd vssd holdenv
+xopamp topn topp outp outn eq vcmfb vbp vcasp vcasn vdda vssa arasha_opamp
+xcmfb outp outn vcmo vcmfb vbp vdda vssa arasha_cmfb
+xbias en vbp vcasp vcasn vbuf vcmi vcmo vdda vssa arasha_bias
 
 .control
 op
 let vsup = v(vdda)
-let vbp0 = v(xh.xcore.vbp)
+let vbp0 = v(vbp)
 let vcm0 = (v(outp) + v(outn))/2
 if (vbp0 > 0.2) & (vbp0 < vsup - 0.5) & (vcm0 > 0.3) & (vcm0 < 1.0)
   echo "operating point: vbp $&vbp0 V, opamp output common mode $&vcm0 V"
@@ -27,8 +31,8 @@ end
 let headroom_min_v = 10
 set worst = none
 foreach device xopamp.xmt.msky130_fd_pr__pfet_01v8 xopamp.xm1.msky130_fd_pr__pfet_01v8 xopamp.xm2.msky130_fd_pr__pfet_01v8 xopamp.xm3.msky130_fd_pr__pfet_01v8_lvt xopamp.xm4.msky130_fd_pr__pfet_01v8_lvt xopamp.xm5.msky130_fd_pr__nfet_01v8_lvt xopamp.xm6.msky130_fd_pr__nfet_01v8_lvt xopamp.xm7.msky130_fd_pr__nfet_01v8_lvt xopamp.xm8.msky130_fd_pr__nfet_01v8_lvt xcmfb.xma1.msky130_fd_pr__pfet_01v8_lvt xcmfb.xma2.msky130_fd_pr__pfet_01v8_lvt xcmfb.xmb1.msky130_fd_pr__pfet_01v8_lvt xcmfb.xmb2.msky130_fd_pr__pfet_01v8_lvt
-  let vds = abs(@m.xh.xcore.{$device}[vds])
-  let vdsat = abs(@m.xh.xcore.{$device}[vdsat])
+  let vds = abs(@m.{$device}[vds])
+  let vdsat = abs(@m.{$device}[vdsat])
   let margin = vds - vdsat
   echo "$device: vds $&vds V, vdsat $&vdsat V, margin $&margin V"
   if margin < headroom_min_v

@@ -1,5 +1,11 @@
 * ap and an are the opamp outputs, bp and bn the cmfb inputs and the tops of co
 .subckt holdloop ap an bp bn vdda vssa vddd vssd
+xenv ap an bp bn topp topn eq en vcmi vbuf vdda vssa vddd vssd holdenv
+xcore topn topp ap an bp bn eq en vcmi vbuf vdda vssa arasha_core
+.ends holdloop
+
+* everything around the core in hold, with the core's ports brought out
+.subckt holdenv ap an bp bn topp topn eq en vcmi vbuf vdda vssa vddd vssd
 .param vcmin=0.3
 
 * input buffers at the input common mode
@@ -18,9 +24,6 @@ rph2 ph2 vddd 1k
 rph3 ph3 vddd 1k
 rph4 ph4 vssd 1k
 ren en vddd 1k
-
-* the p side's cs goes to the inverting input
-xcore topn topp ap an bp bn eq en vcmi vbuf vdda vssa arasha_core
 
 * in hold the top plates and the output nodes carry only the charge of the last
 * sample. an inductor stands for it, so the operating point is exact whatever the
@@ -50,4 +53,4 @@ xc2p out2p vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
 xc2n out2n vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
 cch1 ch1 vssd 50f
 cch2 ch2 vssd 50f
-.ends holdloop
+.ends holdenv

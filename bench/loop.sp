@@ -39,14 +39,14 @@ else
 end
 
 * s_fb and s_ch1 must conduct, or the bench would measure an open loop
-let drift = max(abs(v(xd1.vop)), abs(v(xd1.von)))
+let drift = max(abs(v(xd1.xenv.vop)), abs(v(xd1.xenv.von)))
 if drift > 0.02
   echo "output nodes $&drift V away from vssa: no figure"
   quit 1
 end
 foreach switch xmfb_p xmfb_n xmch1_p xmch1_n
-  let overdrive = @m.xd1.xswitches.{$switch}.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xd1.xswitches.{$switch}.msky130_fd_pr__nfet_01v8_lvt[vth]
-  let ron = 1/@m.xd1.xswitches.{$switch}.msky130_fd_pr__nfet_01v8_lvt[gds]
+  let overdrive = @m.xd1.xenv.xswitches.{$switch}.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xd1.xenv.xswitches.{$switch}.msky130_fd_pr__nfet_01v8_lvt[vth]
+  let ron = 1/@m.xd1.xenv.xswitches.{$switch}.msky130_fd_pr__nfet_01v8_lvt[gds]
   echo "$switch: overdrive $&overdrive V, on-resistance $&ron ohm"
   if overdrive < 0.1
     echo "$switch does not conduct: no figure"

@@ -3,24 +3,24 @@
 # their two ends as drain and source, capacitors their bottom and top plates.
 #   block  device model          W      L     nf  units drain   gate    source
 set devices {
-    opamp  MT    pfet_01v8      120    1     10  5    tail    vbp     vdda
-    opamp  M1    pfet_01v8_lvt  64     0.5   8   4    d1      inp     tail
-    opamp  M2    pfet_01v8_lvt  64     0.5   8   4    d2      inn     tail
-    opamp  M3    pfet_01v8_lvt  64     0.5   8   4    outn    vcasp   d1
-    opamp  M4    pfet_01v8_lvt  64     0.5   8   4    outp    vcasp   d2
-    opamp  M5    nfet_01v8_lvt  24     0.5   6   6    outn    vcasn   s5
-    opamp  M6    nfet_01v8_lvt  24     0.5   6   6    outp    vcasn   s6
-    opamp  M7    nfet_01v8      15     0.5   5   5    s5      vcmfb   vssa
-    opamp  M8    nfet_01v8      15     0.5   5   5    s6      vcmfb   vssa
+    opamp  MT    pfet_01v8      168    1     14  7    tail    vbp     vdda
+    opamp  M1    pfet_01v8      96     0.35  12  4    d1      inp     tail
+    opamp  M2    pfet_01v8      96     0.35  12  4    d2      inn     tail
+    opamp  M3    pfet_01v8_lvt  128    0.5   16  4    outn    vcasp   d1
+    opamp  M4    pfet_01v8_lvt  128    0.5   16  4    outp    vcasp   d2
+    opamp  M5    nfet_01v8_lvt  48     0.5   8   4    outn    vcasn   s5
+    opamp  M6    nfet_01v8_lvt  48     0.5   8   4    outp    vcasn   s6
+    opamp  M7    nfet_01v8_lvt  24     0.35  8   4    s5      vcmfb   vssa
+    opamp  M8    nfet_01v8_lvt  24     0.35  8   4    s6      vcmfb   vssa
     opamp  M10   nfet_01v8_lvt  4      0.15  1   1    outp    eq      outn
-    cmfb   MTA   pfet_01v8      12     1     1   1    ta      vbp     vdda
-    cmfb   MTB   pfet_01v8      12     1     1   1    tb      vbp     vdda
+    cmfb   MTA   pfet_01v8      24     1     2   2    ta      vbp     vdda
+    cmfb   MTB   pfet_01v8      24     1     2   2    tb      vbp     vdda
     cmfb   MA1   pfet_01v8_lvt  12     0.35  2   2    na      cmp     ta
     cmfb   MA2   pfet_01v8_lvt  12     0.35  2   2    vcmfb   vcmo    ta
     cmfb   MB1   pfet_01v8_lvt  12     0.35  2   2    na      cmn     tb
     cmfb   MB2   pfet_01v8_lvt  12     0.35  2   2    vcmfb   vcmo    tb
-    cmfb   MDA   nfet_01v8      3      0.5   1   1    na      na      vssa
-    cmfb   MDB   nfet_01v8      3      0.5   1   1    vcmfb   vcmfb   vssa
+    cmfb   MDA   nfet_01v8_lvt  6.86   0.35  2   1    na      na      vssa
+    cmfb   MDB   nfet_01v8_lvt  6.86   0.35  2   1    vcmfb   vcmfb   vssa
     bias   MI1   pfet_01v8      1      0.15  1   1    enb     en      vdda
     bias   MI2   nfet_01v8      0.42   0.15  1   1    enb     en      vssa
     bias   M3    pfet_01v8      12     1     1   1    vbp     vbp     vdda
@@ -37,8 +37,8 @@ set devices {
     bias   MB1   pfet_01v8      48     1     4   4    vbuf    vbuf    vdda
     bias   MB2   nfet_01v8      16     1     4   4    vbuf    vn      vssa
     bias   MB3   pfet_01v8      1      0.15  1   1    vbuf    en      vdda
-    bias   R2    res_high_po    0.35   17.5  1   1    ptail   -       vdda
-    bias   MC1   pfet_01v8_lvt  12.8   0.5   2   1    vcmr    vcmr    ptail
+    bias   R2    res_high_po    0.35   17    1   1    ptail   -       vdda
+    bias   MC1   pfet_01v8      13.72  0.35  2   1    vcmr    vcmr    ptail
     bias   MC2   nfet_01v8      8      1     2   2    vcmr    vn      vssa
     bias   MC3   pfet_01v8      12     1     1   1    shift   vbp     vdda
     bias   MC4   nfet_01v8_lvt  4      0.5   1   1    shift   shift   vcmr
@@ -47,14 +47,14 @@ set devices {
     bias   MC7   nfet_01v8      0.42   0.15  1   1    shift   enb     vssa
     bias   MC8   nfet_01v8      1      0.15  1   1    vcmi    enb     vssa
     bias   C1    cap_mim_m3_1   22.3   22.3  4   4    vcmi    -       vssa
-    bias   R3    res_high_po    0.35   17.5  1   1    ptail2  -       vdda
-    bias   R4    res_high_po    0.35   12    1   1    pdrain  -       ptail2
-    bias   MQ1   pfet_01v8_lvt  12.8   0.5   2   1    vcasp   vcasp   pdrain
+    bias   R3    res_high_po    0.35   17    1   1    ptail2  -       vdda
+    bias   R4    res_high_po    0.35   7     1   1    pdrain  -       ptail2
+    bias   MQ1   pfet_01v8_lvt  18.28  0.5   2   1    vcasp   vcasp   pdrain
     bias   MQ2   nfet_01v8      4      1     1   1    vcasp   vn      vssa
     bias   MQ3   pfet_01v8      1      0.15  1   1    vcasp   en      vdda
     bias   MN1   pfet_01v8      12     1     1   1    vcasn   vbp     vdda
-    bias   MN2   nfet_01v8_lvt  4.8    0.5   1   1    vcasn   vcasn   nload
-    bias   R5    res_high_po    0.35   11    1   1    nload   -       vssa
+    bias   MN2   nfet_01v8_lvt  6.86   0.5   1   1    vcasn   vcasn   nload
+    bias   R5    res_high_po    0.35   8.5   1   1    nload   -       vssa
     bias   MN3   nfet_01v8      1      0.15  1   1    vcasn   enb     vssa
     bias   MO1   pfet_01v8      12     1     1   1    vcmo    vbp     vdda
     bias   MO2   nfet_01v8_lvt  24     0.5   6   3    vcmo    vcmo    oload
