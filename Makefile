@@ -4,7 +4,7 @@ export PDK_ROOT PDK
 
 BUILD := build
 CONFIG := signoff/arasha.toml
-LEAVES := arasha_buffer arasha_opamp arasha_cmfb arasha_bias arasha_switches
+LEAVES := arasha_buffer arasha_opamp arasha_cmfb arasha_bias arasha_bootstrap arasha_bootstrap_in arasha_switches
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 

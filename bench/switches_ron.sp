@@ -74,15 +74,15 @@ xl1n hload1n vssa sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 mf=1 m=1
 set num_threads=1
 save v(vddd) v(levelp) v(leveln) v(forcep) v(forcen) v(sxp) v(sxn) v(svop) v(svon) v(hxp) v(hxn) v(hout1p) v(hout2n)
 + v(xsample.gin_p) v(xsample.gin_n) v(xhold.gfb_p) v(xhold.gfb_n) v(xhold.gch1_p) v(xhold.gch2_n)
-+ v(xsample.top_in_p) v(xsample.top_in_n) v(xhold.top_fb_p) v(xhold.top_ch1_p) v(xhold.top_ch2_p) v(xhold.top_ch1_n) v(xhold.top_ch2_n)
++ v(xsample.xboot_in_p.top) v(xsample.xboot_in_n.top) v(xhold.xboot_fb_p.top) v(xhold.xboot_ch1_p.top) v(xhold.xboot_ch2_p.top) v(xhold.xboot_ch1_n.top) v(xhold.xboot_ch2_n.top)
 + i(vq2p) i(vq1n)
 * every source edge lies on the 25 ps grid of the largest step, and a 10 ps grid stalled at 48.875 ns
 tran 25p 125n 0 25p
 
 * start state: every bootstrap capacitor charged with its switch open
 let vsupply = v(vddd)[0]
-let idle = abs(v(xsample.top_in_p)[0] - vsupply) + abs(v(xsample.top_in_n)[0] - vsupply)
-let idle = idle + abs(v(xhold.top_fb_p)[0] - vsupply) + abs(v(xhold.top_ch1_p)[0] - vsupply) + abs(v(xhold.top_ch2_n)[0] - vsupply)
+let idle = abs(v(xsample.xboot_in_p.top)[0] - vsupply) + abs(v(xsample.xboot_in_n.top)[0] - vsupply)
+let idle = idle + abs(v(xhold.xboot_fb_p.top)[0] - vsupply) + abs(v(xhold.xboot_ch1_p.top)[0] - vsupply) + abs(v(xhold.xboot_ch2_n.top)[0] - vsupply)
 let idle = idle + abs(v(xsample.gin_p)[0]) + abs(v(xhold.gch1_p)[0])
 
 * two columns per level, p side then n side

@@ -55,11 +55,14 @@ xdut ph1 ph2 ph3 ph4 bufp bufn xp xn vop von topp topn vcmi eq out1p out1n out2p
 set num_threads=1
 save v(ph1) v(ph2) v(ph3) v(ph4) v(eq) v(ch1) v(ch2) v(bufp) v(bufn) v(xp) v(xn) v(vop) v(von) v(vddd)
 + v(xdut.gin_p) v(xdut.gin_n) v(xdut.gfb_p) v(xdut.gfb_n) v(xdut.gch1_p) v(xdut.gch1_n) v(xdut.gch2_p) v(xdut.gch2_n)
-+ v(xdut.top_in_p) v(xdut.top_in_n) v(xdut.top_fb_p) v(xdut.top_fb_n) v(xdut.top_ch1_p) v(xdut.top_ch1_n) v(xdut.top_ch2_p) v(xdut.top_ch2_n)
-+ v(xdut.bot_in_p) v(xdut.bot_in_n) v(xdut.bot_fb_p) v(xdut.bot_fb_n) v(xdut.bot_ch1_p) v(xdut.bot_ch1_n) v(xdut.bot_ch2_p) v(xdut.bot_ch2_n)
-+ v(xdut.pg_in_p) v(xdut.pg_in_n) v(xdut.pg_fb_p) v(xdut.pg_fb_n) v(xdut.pg_ch1_p) v(xdut.pg_ch1_n) v(xdut.pg_ch2_p) v(xdut.pg_ch2_n)
++ v(xdut.xboot_in_p.top) v(xdut.xboot_in_n.top) v(xdut.xboot_fb_p.top) v(xdut.xboot_fb_n.top)
++ v(xdut.xboot_ch1_p.top) v(xdut.xboot_ch1_n.top) v(xdut.xboot_ch2_p.top) v(xdut.xboot_ch2_n.top)
++ v(xdut.xboot_in_p.bot) v(xdut.xboot_in_n.bot) v(xdut.xboot_fb_p.bot) v(xdut.xboot_fb_n.bot)
++ v(xdut.xboot_ch1_p.bot) v(xdut.xboot_ch1_n.bot) v(xdut.xboot_ch2_p.bot) v(xdut.xboot_ch2_n.bot)
++ v(xdut.xboot_in_p.pg) v(xdut.xboot_in_n.pg) v(xdut.xboot_fb_p.pg) v(xdut.xboot_fb_n.pg)
++ v(xdut.xboot_ch1_p.pg) v(xdut.xboot_ch1_n.pg) v(xdut.xboot_ch2_p.pg) v(xdut.xboot_ch2_n.pg)
 + v(xdut.on1) v(xdut.on2) v(xdut.on3) v(xdut.on4) v(xdut.on1_b) v(xdut.on2_b) v(xdut.on3_b) v(xdut.on4_b)
-+ v(xdut.mid_ch1_p) v(xdut.mid_ch1_n) v(xdut.mid_ch2_p) v(xdut.mid_ch2_n)
++ v(xdut.mid_fb_p) v(xdut.mid_fb_n) v(xdut.mid_ch1_p) v(xdut.mid_ch1_n) v(xdut.mid_ch2_p) v(xdut.mid_ch2_n)
 + v(out1p) v(out1n) v(out2p) v(out2n) i(vddd)
 * every source edge lies on the 25 ps grid of the largest step, and a 10 ps grid stalled at 48.875 ns
 tran 25p 52n 0 25p
@@ -68,7 +71,7 @@ tran 25p 52n 0 25p
 let vsupply = v(vddd)[0]
 let idle_ok = 1
 foreach tag in_p in_n fb_p fb_n ch1_p ch1_n ch2_p ch2_n
-  let top0 = v(xdut.top_$tag)[0]
+  let top0 = v(xdut.xboot_{$tag}.top)[0]
   let gate0 = v(xdut.g$tag)[0]
   if (abs(top0 - vsupply) > 0.05) or (gate0 > 0.05)
     let idle_ok = 0
@@ -103,17 +106,32 @@ meas tran t_clock_2 when v(ch2)=$&half_supply td=48.5n fall=1
 let lead_1 = t_fb_1 - t_ch_1
 let lead_2 = t_fb_2 - t_ch_2
 let lead_ch = 1e12*0.5*(lead_1 + lead_2 - abs(lead_1 - lead_2))
-* a switch carrying a high level already opens when its bottom plate is released, one driver edge before the
-* gate discharge, so the same leads are also taken at those driver edges
+
+* S_fb must not release its plate until the channel gate that links the plate to vo has fallen; the
+* release is where the plate has fallen 50 mV below its level at the channel gate's half swing, taken
+* on both sides at both channel ends
 meas tran t_release_in when v(xdut.on1_b)=$&half_supply td=36n rise=1
-meas tran t_release_fb_1 when v(xdut.on2_b)=$&half_supply td=23.5n rise=1
-meas tran t_release_fb_2 when v(xdut.on2_b)=$&half_supply td=48.5n rise=1
-meas tran t_discharge_ch_1 when v(xdut.on3)=$&half_supply td=23.5n fall=1
-meas tran t_discharge_ch_2 when v(xdut.on4)=$&half_supply td=48.5n fall=1
 let release_in = 1e12*(t_release_in - t_eq)
-let lead_1 = t_release_fb_1 - t_discharge_ch_1
-let lead_2 = t_release_fb_2 - t_discharge_ch_2
-let release_ch = 1e12*0.5*(lead_1 + lead_2 - abs(lead_1 - lead_2))
+let release_ch = 1e6
+let releases = 0
+foreach channel 1 2
+  let t_start = 23.5n + ($channel - 1)*25n
+  foreach side p n
+    let t_gate = 0
+    let t_plate = 0
+    meas tran g_on find v(xdut.gch{$channel}_$side) at=$&t_start
+    let half_on = 0.5*g_on
+    meas tran t_gate when v(xdut.gch{$channel}_$side)=$&half_on td=$&t_start fall=1
+    meas tran plate find v(xdut.xboot_fb_{$side}.bot) at=$&t_gate
+    let plate_edge = plate - 0.05
+    meas tran t_plate when v(xdut.xboot_fb_{$side}.bot)=$&plate_edge td=$&t_gate fall=1
+    if (t_gate > t_start) & (t_plate > t_gate)
+      let releases = releases + 1
+      let lead = 1e12*(t_plate - t_gate)
+      let release_ch = 0.5*(release_ch + lead - abs(release_ch - lead))
+    end
+  end
+end
 
 let lead_1 = t_ch_1 - t_clock_1
 let lead_2 = t_ch_2 - t_clock_2
@@ -141,9 +159,9 @@ foreach k 1 2 3 4
   let early = v(xdut.on{$k}_b)
   foreach side p n
     let gate = v(xdut.g{$group}_$side)
-    let top = v(xdut.top_{$group}_$side)
-    let bottom = v(xdut.bot_{$group}_$side)
-    let pass = v(xdut.pg_{$group}_$side)
+    let top = v(xdut.xboot_{$group}_{$side}.top)
+    let bottom = v(xdut.xboot_{$group}_{$side}.bot)
+    let pass = v(xdut.xboot_{$group}_{$side}.pg)
     let gate_stress = peak(gate_stress, gate - top)
     let gate_stress = peak(gate_stress, gate - supply)
     let gate_stress = peak(gate_stress, pass - top)
@@ -164,18 +182,22 @@ foreach k 1 2 3 4
   end
 end
 
-* bottom-plate links, direct in the sampling and feedback circuits and through a series pair in the channel circuits
+* bottom-plate links: direct in the sampling circuits, through a link gated by either channel in the
+* feedback circuits, and through a load device gated by the S_in gate in the channel circuits
 foreach side p n
   let gate_stress = peak(gate_stress, v(xdut.gin_$side) - v(buf$side))
   let gate_stress = peak(gate_stress, v(xdut.gfb_$side) - v(vo$side))
-  let channel_stress = peak(channel_stress, v(xdut.bot_in_$side) - v(buf$side))
-  let channel_stress = peak(channel_stress, v(xdut.bot_fb_$side) - v(vo$side))
+  let gate_stress = peak(gate_stress, v(xdut.gfb_$side) - v(xdut.mid_fb_$side))
+  let channel_stress = peak(channel_stress, v(xdut.xboot_in_{$side}.bot) - v(buf$side))
+  let channel_stress = peak(channel_stress, v(xdut.xboot_fb_{$side}.bot) - v(xdut.mid_fb_$side))
+  let channel_stress = peak(channel_stress, v(xdut.mid_fb_$side) - v(vo$side))
   foreach group ch1 ch2
     let gate = v(xdut.g{$group}_$side)
     let middle = v(xdut.mid_{$group}_$side)
-    let bottom = v(xdut.bot_{$group}_$side)
+    let bottom = v(xdut.xboot_{$group}_{$side}.bot)
     let gate_stress = peak(gate_stress, gate - v(vo$side))
     let gate_stress = peak(gate_stress, gate - middle)
+    let gate_stress = peak(gate_stress, gate - v(xdut.mid_fb_$side))
     let gate_stress = peak(gate_stress, v(xdut.gin_$side) - middle)
     let channel_stress = peak(channel_stress, bottom - middle)
     let channel_stress = peak(channel_stress, middle - v(buf$side))
@@ -203,7 +225,9 @@ if (idle_ok = 1) and (boost_min > half_supply)
   echo "ph1e_lead_ps = $&lead_in"
   echo "ch_lead_ps = $&lead_ch"
   echo "ph1e_release_lead_ps = $&release_in"
-  echo "ch_release_lead_ps = $&release_ch"
+  if releases = 4
+    echo "ch_release_lead_ps = $&release_ch"
+  end
   echo "clock_lead_ps = $&lead_clock"
   echo "vgs_max_v = $&vgs_max"
   echo "vds_max_v = $&vds_max"

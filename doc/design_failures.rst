@@ -223,3 +223,43 @@ Replica resistor left behind
 R3 is a copy of R2 and was left at 17.5 um when R2 was shortened, so the
 pair took 0.54 V and the PMOS cascode kept 0 V above its Vdsat at ff, 85 C
 and 1.71 V (``headroom`` run of that design). R2 and R3 now change together.
+
+Feedback bootstrap dragged the hold nodes
+-----------------------------------------
+
+At the end of every hold the S_fb bootstrap grounded its bottom plate while
+its track device, gated by the boosted gate, still tied that plate to vop. The
+reset device pulled vop down through it, and xp, the Cs top plates and the
+opamp outputs followed. The ``tone`` bench with its end-of-hold rows, run on
+that circuit at tt (``--out build/sim-sw-tone-base-tt``), read
+``gap_out_dev_max_v`` = 0.645 V and ``gap_node_min_v`` = -0.022 V. The S_fb
+plate now reaches vop only through two links gated by the channel gates. The
+channel gate falls before the release, so the plate floats when it is pulled
+down, and the ``channel_release`` row holds that lead at 150 ps or more.
+
+Feedback links overstressed at turn-on
+--------------------------------------
+
+With links as narrow as the track device (2 um), the ``timing`` bench at tt
+on the first netlist of the floating plate showed 1.95 V between a link's
+gate and ``mid_fb``. When S_fb closes, its empty plate draws charge through
+the link and pulled ``mid_fb`` 0.25 V below vop, while the channel gate sat
+one supply above vop. The links are now 4 um, which keeps ``mid_fb`` close to
+vop.
+
+Feedback gate behind its released plate
+---------------------------------------
+
+Once the S_fb plate floats, nothing opposes its reset device, and with a 2 um
+reset the plate fell faster than Mpass could bring the switch gate down after
+it. The same ``timing`` run showed the gate 1.87 V above the plate at tt. The
+reset device of ``arasha_bootstrap`` is 1 um.
+
+Feedback release too early at ff_cold
+-------------------------------------
+
+Measured at the plate, the S_fb release came 154 ps after the channel gate's
+half swing at tt and 80 ps after it at ff_cold in the ``timing`` bench with
+the first links, against the 150 ps row. The two delay inverters of the hold
+driver now have their slow device (L = 1.2 um) on the opening edge alone,
+which gives 270 ps at ff_cold and closes S_fb about 0.3 ns sooner than before.

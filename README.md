@@ -35,6 +35,8 @@ its output moves by tens of millivolts.
 | `arasha_opamp` | `xschem/arasha_opamp.sch` | PMOS-input telescopic cascode, 350 uA, output equalizer M10 |
 | `arasha_cmfb` | `xschem/arasha_cmfb.sch` | continuous-time CMFB, two source-coupled pairs against vcmo |
 | `arasha_bias` | `xschem/arasha_bias.sch` | constant-gm reference with start-up and enable, cascode biases, vcmi and vcmo |
+| `arasha_bootstrap_in` | `xschem/arasha_bootstrap_in.sch` | bootstrap circuit of S_in and S_pre |
+| `arasha_bootstrap` | `xschem/arasha_bootstrap.sch` | bootstrap circuit of S_fb, S_ch1 and S_ch2 |
 | `arasha_switches` | `xschem/arasha_switches.sch` | bootstrapped S_in, S_pre, S_fb, S_ch1, S_ch2, plain S_top, drivers |
 | `arasha_phases` | `rtl/arasha_phases.sv` | 4-bit registered state counter on sky130_fd_sc_hd, 320 MHz |
 | `arasha_core` | `spice/arasha_core.spice`, `layout/arasha_core.tcl` | opamp, CMFB and bias, drawn in Magic |
