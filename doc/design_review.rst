@@ -99,7 +99,7 @@ and the bench or run that covers it. A bench named here is a deck under
        reads 416 % at tt.
 
 The first circuit was reviewed in the same way once it had landed. The rows
-below are the findings on the core and its benches.
+below are its findings on the switches, the core and their benches.
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +110,22 @@ below are the findings on the core and its benches.
      - severity
      - fix
      - test or run
+   * - RV1
+     - At the end of every hold the S_fb bootstrap grounded its bottom plate
+       while its track device, gated by the boosted gate, still tied the plate
+       to vop. vop fell from 1.15 V to 0.40 V, and xp, the Cs top plates and
+       the opamp outputs followed to -0.03 V, about 0.2 ns after the channel
+       switch had opened.
+     - serious
+     - The bootstrap circuits are cells of their own (``arasha_bootstrap_in``
+       for S_in and S_pre, ``arasha_bootstrap`` for S_fb and the channel
+       switches). The S_fb plate reaches vop only through two links gated by
+       the channel gates, so it floats before it is pulled down. Every
+       bootstrap was checked for the same path (``doc/switches.rst``).
+     - ``timing`` bench, row ``channel_release`` (at least 150 ps), and
+       ``tone`` bench rows ``gap_output_range`` (opamp outputs within vcmo
+       plus or minus 0.2 V), ``gap_node_floor`` (vop, xp and the top plates
+       above vssa) and ``held_drift`` (at most 0.2 mV), at every corner.
    * - RV2
      - At ff, 85 C and 1.71 V the PMOS cascode kept 0.27 V against a Vdsat
        of 0.25 V, the input pair 0.29 V against 0.26 V, and a CMFB pair
@@ -151,3 +167,44 @@ below are the findings on the core and its benches.
        their bootstrapped drive, and the bench stops when S_fb or S_ch1 does
        not conduct.
      - ``loop`` bench at every corner and at the crossings.
+
+The plan for the drawn core was reviewed in the same way before it was drawn.
+The rows below are its findings that this design answers so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - PR1
+     - A start-up fault that patches only the bias schematic changes nothing
+       that is simulated once the benches use the extraction of the drawn
+       core, so the fault check would fail.
+     - serious
+     - ``tests/faults/bias_startup.patch`` moves the start-up gate in the
+       bias schematic and in the layout table of ``layout/arasha_core.tcl``
+       together, and its build is ``make netlists layout``. The nets that
+       benches probe are labelled in the core's top cell.
+     - The ``[[fault]]`` of ``signoff/arasha.toml`` caught on the extracted
+       core in the whole run.
+   * - PR2
+     - A row on vop's first 1 mV movement after the channel switch opens reads
+       zero, because the switch's own charge moves vop at once.
+     - serious
+     - The rows time the release of the S_fb plate after the channel gate,
+       bound the opamp outputs and the hold nodes in the gap, and bound the
+       drift of the held sample on CL.
+     - ``channel_release``, ``gap_output_range``, ``gap_node_floor`` and
+       ``held_drift`` at every corner.
+   * - PR5
+     - The CPU budget assumed 8 minutes a tone run and 3 a settle run, and
+       left out the drawn core's runs and the fault stage.
+     - serious
+     - The two configurations run side by side in ``make check``, and the
+       budget is taken from the measured times of the whole run.
+     - The clean-clone ``.ci/run`` timed bench by bench in the README.
+
