@@ -127,8 +127,10 @@ of the deck, because signoff rewrites the name only there.
 Results
 -------
 
-Figures of ``signoff run signoff/arasha_core.toml``, which ended in SIGNOFF
-PASS, and of ``make extract``.
+Figures of ``signoff run signoff/arasha_core.toml`` in the clean-clone
+``.ci/run`` of the resized core (350 uA tail), which ended in SIGNOFF PASS.
+The per-net wiring figures come from ``make extract`` on the first drawing,
+before the opamp and CMFB devices were resized, and were not taken again.
 
 .. list-table::
    :header-rows: 1
@@ -140,9 +142,9 @@ PASS, and of ``make extract``.
    * - LVS
      - match
    * - area
-     - 27172 um²
+     - 29663 um²
    * - extracted wiring capacitance, all nets
-     - 1552 fF
+     - 1720 fF
    * - ``outp``, ``outn``
      - 29.4 fF, 34.3 fF
    * - ``inp``, ``inn``
@@ -151,10 +153,10 @@ PASS, and of ``make extract``.
      - 33.9 fF
    * - ``xopamp/d1``, ``xopamp/d2``
      - 45.8 fF, 42.7 fF
-   * - bias error 1 us after enable, worst corner (ss_cold)
-     - 9.6e-9 %
-   * - bias error 1 us after a 10 us supply ramp, worst corner (ss_cold)
-     - 5.5e-9 %
+   * - bias error 1 us after enable, worst of the four corners
+     - 1.1e-8 %
+   * - bias error 1 us after a 10 us supply ramp, worst of the four corners
+     - 8.5e-9 %
 
 The wiring capacitances are each net's total extracted capacitance to every
 other net, and include the coupling between the source and drain stripes of

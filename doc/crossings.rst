@@ -1,0 +1,181 @@
+Crossings
+=========
+
+The four sign-off corners pair slow transistors with a low supply and fast
+transistors with a high supply. ``make crossings`` runs each block's short
+bench once, outside CI, at the crossings that the specification's ranges
+also allow. They are corners of ``bench/crossings.toml``, a configuration
+that includes ``signoff/arasha.toml`` and adds nothing but corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - supply (V)
+     - temperature (C)
+     - resistors and capacitors
+   * - ff_hot
+     - ff
+     - 1.71
+     - 85
+     - low
+   * - ss_cold_plow
+     - ss
+     - 1.71
+     - -40
+     - low
+   * - ss_hot_plow
+     - ss
+     - 1.71
+     - 85
+     - low
+   * - ff_cold_phigh
+     - ff
+     - 1.89
+     - -40
+     - high
+   * - ff_hot_phigh
+     - ff
+     - 1.71
+     - 85
+     - high
+   * - sf_cold, sf_hot
+     - sf
+     - 1.71
+     - -40, 85
+     - typical
+   * - fs_cold, fs_hot
+     - fs
+     - 1.71
+     - -40, 85
+     - typical
+
+The headroom bench adds its own temperature and supply ends (-40 C and 85 C,
+1.71 V and 1.89 V) at each crossing. Slow and cold at 1.71 V is the
+``ss_cold`` sign-off corner itself.
+
+Results
+-------
+
+One ``make crossings JOBS=3`` run on the design with the drawn core, the
+350 uA opamp and the bootstrap cells, on a machine that was running other
+simulations beside it. Every bench of the models configuration simulates the
+extracted core, except the headroom bench, which reads the schematic cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - phase margin (deg)
+     - CM margin (deg)
+     - headroom (V)
+     - buffer Vsd (V)
+     - buffer gain
+     - channel release (ps)
+     - largest Vgs, Vds, Vgd (V)
+   * - ff_hot
+     - 82.5
+     - 71.9
+     - 0.076
+     - 0.639
+     - 0.938
+     - 485
+     - 1.76
+   * - ss_cold_plow
+     - 84.5
+     - 69.5
+     - 0.054
+     - 0.341
+     - 0.956
+     - 500
+     - 1.79
+   * - ss_hot_plow
+     - 83.8
+     - 69.7
+     - 0.034
+     - 0.457
+     - 0.948
+     - 667
+     - 1.79
+   * - ff_cold_phigh
+     - 84.8
+     - 73.6
+     - 0.075
+     - 0.732
+     - 0.954
+     - 269
+     - 1.94
+   * - ff_hot_phigh
+     - 84.0
+     - 74.7
+     - 0.075
+     - 0.704
+     - 0.939
+     - 484
+     - 1.80
+   * - sf_cold
+     - 85.0
+     - 71.1
+     - 0.059
+     - 0.320
+     - 0.958
+     - 412
+     - 1.78
+   * - sf_hot
+     - 84.2
+     - 71.3
+     - 0.059
+     - 0.462
+     - 0.952
+     - 541
+     - 1.80
+   * - fs_cold
+     - 84.0
+     - 73.3
+     - 0.087
+     - 0.585
+     - 0.954
+     - 434
+     - 1.79
+   * - fs_hot
+     - 83.4
+     - 74.4
+     - 0.087
+     - 0.711
+     - 0.930
+     - 576
+     - 1.81
+
+The headroom column is the worst of the four temperature and supply ends at
+that crossing, so ss_cold_plow and ss_hot_plow share their worst run (85 C,
+1.71 V). At every crossing the switch on-resistances stay under half their
+rows (at most 69 ohm for S_in and 143 ohm for the channel switches), the
+phase generator makes no error at transistor level, and the bias settles to
+below 1.3e-8 % after enable and after the supply ramp.
+
+Misses and gaps
+---------------
+
+- Headroom at ss, 85 C, 1.71 V with the passives low: the opamp tail keeps
+  0.034 V above its Vdsat, against the 0.05 V of the ``headroom`` row. The
+  tail stays saturated. The bias replica sinks (MC2, MQ2, MC6) sit close to
+  their own Vdsat there, so the replica drops come out short. A scratch run
+  during the core redesign, whose configuration was not kept, read -0.007 V
+  on the PMOS cascode at fs, 85 C, 1.71 V with the passives low, a crossing
+  that this list does not hold. Both stand in ``signoff/pending``.
+- The ``settle`` bench gave no value at any crossing. Each run passed the
+  20-minute time-out of that configuration while the machine ran the whole
+  sign-off beside it, so the hold error at the crossings is not measured.
+  It stands in ``signoff/pending``.
+- The ``offset`` bench with mismatch at ss_cold and ff_cold was stopped
+  before it ran, for machine time, and stands in ``signoff/pending``.
+- At ff_cold_phigh the bootstrap devices reach 1.94 V for tens of
+  picoseconds, as at the ff_cold sign-off corner, and at the 1.71 V crossings
+  they reach up to 1.81 V, about 0.1 V above that supply (``switch_stress``
+  in ``signoff/pending``).
+
+An earlier run of the same crossings, on the first circuit, found the buffer's
+current source at 0.289 V at sf_cold against the 0.3 V row, which the wider
+follower mended (``doc/design_failures.rst``), and found the loop bench's
+open loop at ff_hot, which the repairs of RV2 and RV6 removed.

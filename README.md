@@ -46,6 +46,10 @@ Ports of `arasha`: inp inn clk rst_n en out1p out1n out2p out2n ch1 ch2 vdda
 vssa vddd vssd. ch1 and ch2 are the channel phases for the sub-ADCs, each
 falling before its channel switch opens.
 
+Ports of `arasha_core`: inp inn outp outn cmp cmn eq en vcmi vbuf vdda vssa.
+cmp and cmn are the CMFB sense inputs, joined to outp and outn in `arasha`, so
+that the loop bench can open both loops outside the drawn core.
+
 ## Results
 
 Figures of the whole `signoff run signoff/arasha.toml` that `.ci/run` made in
@@ -102,14 +106,17 @@ model, the logic bench and the flow are not built yet, so their rows stand in
 
 ## Drawn core
 
-`arasha_core` is now drawn by `layout/arasha_core.tcl` from the kit's Magic
-device generators, and both configurations simulate its extracted netlist in
-place of its three schematics. The figures above predate the drawing and come
-from the schematics. `signoff run signoff/arasha_core.toml` (DRC, LVS,
-extraction, the start-up bench of the core alone at the four corners and the
-layout fault) ended in `SIGNOFF PASS`, with an area of 27172 um². The floor
+`arasha_core` is drawn by `layout/arasha_core.tcl` from the kit's Magic device
+generators, and the benches of `signoff/arasha.toml` simulate its extracted
+netlist in place of its three schematics. The headroom bench alone reads the
+three schematic cells, because device parameters such as Vdsat cannot be
+reached in the extraction. `signoff/arasha_core.toml` judges DRC, LVS,
+extraction, the start-up bench of the core alone with its loads as kit
+devices, and the layout fault. The drawn core takes 29663 um². The floor
 plan, the matching, the labelled nets and the extracted wire loads are in
-`doc/layout.rst`.
+`doc/layout.rst`, and a picture is in `doc/arasha_core.png`.
+
+![arasha_core](doc/arasha_core.png)
 
 Time of one run of each bench in that run, eight single-threaded runs side
 by side on eight cores (the whole `.ci/run` took 14.3 minutes of wall time,
