@@ -48,8 +48,9 @@ else
   quit 1
 end
 
-save v(out1p) v(out1n) v(out2p) v(out2n) v(xdut.ph3) v(vdda) v(vddd)
-+ vdda#branch vddd#branch
+save v(out1p) v(out1n) v(out2p) v(out2n) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(xdut.ph4) v(vdda) v(vddd)
++ vdda#branch vddd#branch v(xdut.xswitches.gch1_p) v(xdut.xswitches.gch2_p)
++ v(xdut.outp) v(xdut.outn) v(xdut.xcore.vcmo) v(xdut.vop) v(xdut.von) v(xdut.xp) v(xdut.xn) v(xdut.topp) v(xdut.topn)
 tran 100p 1.78u 0 100p
 let d1 = v(out1p) - v(out1n)
 let d2 = v(out2p) - v(out2n)
@@ -86,6 +87,90 @@ meas tran vbefore find v(out1p) at=$&tbefore
 meas tran vafter find v(out1p) at=$&tafter
 let ch_charge_fc = (vafter - vbefore)*1e3
 echo "ch_charge_fc = $&ch_charge_fc"
+
+* every gap of the record, from ph2 falling to the next ph1 rising: the opamp outputs against
+* vcmo, and the lowest of vop, von, xp, xn, topp and topn
+define lower(a, b) 0.5*(a + b - abs(a - b))
+let vcmo = v(xdut.xcore.vcmo)
+let dev_p = abs(v(xdut.outp) - vcmo)
+let dev_n = abs(v(xdut.outn) - vcmo)
+let out_dev = 0.5*(dev_p + dev_n + abs(dev_p - dev_n))
+let node_low = lower(lower(v(xdut.vop), v(xdut.von)), lower(v(xdut.xp), v(xdut.xn)))
+let node_low = lower(node_low, lower(v(xdut.topp), v(xdut.topn)))
+let gap_dev = 0
+let gap_low = 10
+let gaps = 0
+let k = 0
+while k < 64
+  let tk = tfirst + k*25n
+  let t_hold_end = 0
+  let t_sample = 0
+  let dev = -1
+  let low = 10
+  meas tran t_hold_end when v(xdut.ph2)=0.9 fall=1 td=$&tk
+  meas tran t_sample when v(xdut.ph1)=0.9 rise=1 td=$&t_hold_end
+  if (t_hold_end > tk) & (t_hold_end < tk + 25n) & (t_sample > t_hold_end) & (t_sample < t_hold_end + 5n)
+    meas tran dev max out_dev from=$&t_hold_end to=$&t_sample
+    meas tran low min node_low from=$&t_hold_end to=$&t_sample
+    if (dev >= 0) & (low < 10)
+      let gaps = gaps + 1
+      let gap_dev = 0.5*(gap_dev + dev + abs(gap_dev - dev))
+      let gap_low = lower(gap_low, low)
+    end
+  end
+  let k = k + 1
+end
+
+* held sample on cl, each channel from 2 ns after its gate falls through half supply to its next
+* turn, over every hold of the record whose next turn lies inside the run
+let half_supply = 0.5*v(vdda)[0]
+let drift = 0
+let holds = 0
+let windows = 0
+set turns = ( ph3 ph4 )
+foreach channel 1 2
+  set turn = $turns[$channel]
+  let j = 0
+  while j < 32
+    let tk = tfirst + ($channel - 1)*25n + j*50n
+    if tk + 52n < 1.78u
+      let windows = windows + 1
+      let t_open = 0
+      let t_next = 0
+      let held = 10
+      let high = -10
+      let low = 10
+      meas tran t_open when v(xdut.xswitches.gch{$channel}_p)=$&half_supply fall=1 td=$&tk
+      let t_start = t_open + 2n
+      meas tran t_next when v(xdut.$turn)=0.9 rise=1 td=$&t_start
+      if (t_open > tk + 15n) & (t_open < tk + 25n) & (t_next > t_start) & (t_next < tk + 52n)
+        meas tran held find d{$channel} at=$&t_start
+        meas tran high max d{$channel} from=$&t_start to=$&t_next
+        meas tran low min d{$channel} from=$&t_start to=$&t_next
+        if (held < 10) & (high > -10) & (low < 10)
+          let holds = holds + 1
+          let step = 0.5*(high - held + held - low + abs(high + low - 2*held))
+          let drift = 0.5*(drift + step + abs(drift - step))
+        end
+      end
+    end
+    let j = j + 1
+  end
+end
+if (gaps = 64)
+  let gap_out_dev_max_v = gap_dev
+  let gap_node_min_v = gap_low
+  echo "gap_out_dev_max_v = $&gap_out_dev_max_v"
+  echo "gap_node_min_v = $&gap_node_min_v"
+else
+  echo "found $&gaps of 64 gaps"
+end
+if (holds = windows) & (holds > 60)
+  let held_drift_max_mv = drift*1e3
+  echo "held_drift_max_mv = $&held_drift_max_mv"
+else
+  echo "found $&holds of $&windows holds"
+end
 
 * supply power over the record
 let tend = tfirst + 64*25n
