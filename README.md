@@ -52,57 +52,59 @@ that the loop bench can open both loops outside the drawn core.
 
 ## Results
 
-Figures of the whole `signoff run signoff/arasha.toml` that `.ci/run` made in
-a clean clone of this landing on 2026-12-20. All are on the schematic
-netlists (no layout is drawn yet), with every analog block as transistors and
-the phase generator simulated from the kit's cell SPICE. The corners are tt
+Figures of the clean-clone `.ci/run` of this landing on 2026-12-21, on the
+commit before the last three (the tone deck's end-of-hold measurements and a
+longer tone time-out came after it, see below). Every bench of
+`signoff/arasha.toml` simulates the extracted netlist of the drawn core
+(capacitance only) with the other blocks as schematics, except the headroom
+bench, which reads the core's three schematic cells. The corners are tt
 (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold
 (1.89 V, -40 C).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| SFDR, 9.375 MHz at 40 MS/s (dB) | at least 60 | 78.9 | 75.1 | 71.5 | 89.0 |
-| output, differential (Vpp) | at least 1.0 | 1.048 | 1.055 | 1.047 | 1.049 |
-| hold error (% of 1 V) | at most 0.1 | 0.020 | 0.038 | 0.077 | 0.004 |
-| hold-loop phase margin (deg) | at least 55 | 91 | 104 | 98 | 91 |
-| common-mode loop phase margin (deg) | at least 55 | 65 | 73 | 72 | 63 |
-| channel offset, worst of 16 mismatch samples (mV) | at most 3 | 0.24 | | | |
-| bias error 1 us after enable (%) | at most 5 | below 1e-8 | below 1e-8 | below 1e-8 | below 1e-8 |
-| bias error 1 us after a 10 us supply ramp (%) | at most 5 | below 1e-8 | below 1e-8 | below 1e-8 | below 1e-8 |
-| supply power, vdda and vddd (mW) | at most 28 | 6.60 | | | |
-| charge left on CL by the channel switch (fC) | | -11.6 | -9.3 | -9.5 | -14.0 |
+| SFDR, 9.375 MHz at 40 MS/s (dB) | at least 60 | no value | no value | 73.6 | no value |
+| output, differential (Vpp) | at least 1.0 | no value | no value | 1.050 | no value |
+| hold error (% of 1 V) | at most 0.1 | 0.0008 | 0.0048 | 0.0070 | 0.0004 |
+| hold-loop phase margin (deg) | at least 55 | 84.0 | 85.7 | 85.2 | 83.5 |
+| common-mode loop phase margin (deg) | at least 55 | 71.6 | 73.6 | 73.3 | 69.6 |
+| hold-loop unity-gain frequency (MHz) | | 150 | 123 | 124 | 181 |
+| headroom, worst of -40 C, 85 C, 1.71 V, 1.89 V (V) | at least 0.05 | 0.082 | 0.080 | 0.080 | 0.076 |
+| channel offset, worst of 16 mismatch samples (mV) | at most 3 | 0.23 | | | |
+| bias error 1 us after enable or a 10 us ramp (%) | at most 5 | below 1.1e-8 | below 1.1e-8 | below 1.1e-8 | below 1.1e-8 |
+| S_fb plate release after the channel gate (ps) | at least 150 | 442 | 498 | 666 | 271 |
+| supply power at ss_hot (mW) | | | | 6.38 | |
 
-At every corner the largest spur is the third harmonic (bin 19 of 64), and
-the image of a channel gain difference (bin 17) stays below -100 dBc without
-mismatch.
+That run ended in `SIGNOFF FAIL` for `signoff/arasha.toml` and in
+`SIGNOFF PASS` for `signoff/arasha_core.toml` (DRC, LVS, extraction, the
+core's start-up rows at the four corners, and the layout fault caught). The
+start-up fault was caught on the extracted core. Two causes made the models
+configuration fail, and neither is a missed limit:
 
-That run ended in `SIGNOFF OPEN`: every row that has a bench is met, and
-what stays open is listed in `signoff/pending`.
+- The tone runs at tt, ss_cold and ff_cold passed their 60-minute time-out.
+  The machine ran other simulations beside CI, and a tone run on the
+  extracted core took about 48 CPU minutes in that run (about 13 on the
+  schematic core in the previous landing). The time-out is now 90 minutes. Only ss_hot
+  finished, and its SFDR of 73.6 dB is above the 70.2 dB that the schematic
+  core gave at ss_hot.
+- The tone deck of that commit lacked the end-of-hold measurements
+  (`gap_out_dev_max_v`, `gap_node_min_v`, `held_drift_max_mv`), which had
+  been left out of the merge of the switch cells. They are restored. On the
+  schematic core those rows read, at tt, ss_cold, ss_hot and ff_cold, 0.113,
+  0.107, 0.089 and 0.126 V of output excursion, at least 0.40 V on the hold
+  nodes, and at most 0.010 mV of drift on the held sample
+  (`signoff sim signoff/arasha.toml tone` at each corner, before the core
+  was drawn).
 
-The opamp, CMFB and bias were redesigned after that run for the review
-findings RV2 to RV6 (`doc/hold_loop.rst`, `doc/bias.rst`), and the figures
-above predate it. Single-bench runs of the redesigned core on the schematic,
-each `signoff sim signoff/arasha.toml BENCH --corner CORNER`, gave:
+The tone figures at tt, ss_cold and ff_cold on the extracted core are
+therefore not measured in a whole run yet. Single runs of the tone bench on
+the schematic core gave 78.4 dB at tt, 73.5 dB at ss_cold and 91.5 dB at
+ff_cold, and 84.9 dB at tt with the wider input follower and the first
+switches.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| SFDR, 9.375 MHz at 40 MS/s (dB) | at least 60 | 79.3 | | 72.3 | |
-| output, differential (Vpp) | at least 1.0 | 1.048 | | 1.048 | |
-| hold error (% of 1 V) | at most 0.1 | 0.0009 | 0.0062 | 0.0096 | 0.0003 |
-| hold-loop phase margin (deg) | at least 55 | 85.4 | 87.2 | 86.7 | 85.0 |
-| common-mode loop phase margin (deg) | at least 55 | 74.5 | 75.8 | 75.9 | 73.1 |
-| headroom over -40 C, 85 C, 1.71 V and 1.89 V (V) | at least 0.05 | 0.082 | 0.080 | 0.080 | 0.076 |
-| channel offset, worst of 16 mismatch samples (mV) | at most 3 | 0.25 | | | |
-| supply power, vdda and vddd (mW) | at most 28 | 6.84 | | | |
-
-The headroom row runs each corner's process at both temperature ends and both
-supply ends, so ss_cold and ss_hot share their four runs. The startup bench
-still meets its rows at the four corners.
-
-The bias error is taken as the worst error from 1 us to 10 us after each
-event against the biased operating point of the same corner. The real-number
-model, the logic bench and the flow are not built yet, so their rows stand in
-`signoff/pending`.
+The crossings of `make crossings` are in `doc/crossings.rst`. The
+real-number model, the logic bench and the flow are not built yet, so their
+rows stand in `signoff/pending`, with the crossing gaps.
 
 ## Drawn core
 
@@ -118,25 +120,22 @@ plan, the matching, the labelled nets and the extracted wire loads are in
 
 ![arasha_core](doc/arasha_core.png)
 
-Time of one run of each bench in that run, eight single-threaded runs side
-by side on eight cores (the whole `.ci/run` took 14.3 minutes of wall time,
-and its simulations about 99 CPU minutes):
+Time of one run of each bench in the clean-clone run above, eight
+single-threaded runs side by side on eight cores, with other simulations
+beside it for part of the time (the whole `.ci/run` took about 63 minutes of
+wall time, against an aim of 30):
 
 | bench | what it runs | one run |
 |---|---|---|
-| tone | 64 samples after 150 ns, whole SHA | 12.6 to 14.1 min |
-| settle | two whole SHAs, 232 ns | 5.0 to 6.3 min |
-| offset | whole SHA, 170 ns, 16 mismatch samples at tt | 1.0 to 1.7 min each |
-| loop | AC of four copies of the hold configuration | 3 to 20 s |
-| startup | enable and supply ramp, 20 us, phases static | 2 to 3 s |
-| switches | on-resistance of every switch over its range | 16 to 18 s |
-| timing | edge order of the switch drivers | 4 to 5 s |
-| buffer | DC sweep of the input buffer | 1 s |
-| phases | phase generator at transistor level, 92 ns | 12 to 15 s |
+| tone | 64 samples after 150 ns, whole SHA, extracted core | about 48 CPU min (ss_hot), the others stopped at 60 min |
+| settle | two whole SHAs, 232 ns, extracted core | under 25 CPU min |
+| offset | whole SHA, 170 ns, 16 mismatch samples at tt | about 5 min each |
+| loop, headroom, startup, switches, timing, buffer, phases | short benches | under a minute each |
+| drawn core | DRC, LVS, extraction, start-up at four corners, layout fault | about 4 min in all |
 
-In a profile of a 40 ns slice of the tone bench, about four fifths of the
-time went into the 334 transistors of the phase generator, which the
-whole-circuit benches keep at transistor level.
+In a profile of a 40 ns slice of the tone bench on the schematic core, about
+four fifths of the time went into the 334 transistors of the phase generator.
+The extracted core has not been profiled yet.
 
 ## Use
 
@@ -157,13 +156,19 @@ The drawn core (after `make`), its extracted netlist in
     make layout extract
     make layout-png
 
+The short benches at the crossings that the sign-off corners leave out, with
+results in `build/crossings/` (outside CI, about 40 minutes on 8 cores):
+
+    make crossings
+
 Tests, then the whole sign-off:
 
     make check
 
 `make check` is the test command that CI runs (`.ci/run`). It runs the unit
-tests under `tests/` and then `signoff run signoff/arasha.toml`. Only
-SIGNOFF PASS, the last line of that run, is signed off. Rows that are not met
+tests under `tests/`, then `signoff run signoff/arasha.toml` and, beside it,
+`signoff run signoff/arasha_core.toml`, whose log follows. Only SIGNOFF PASS,
+the last line of each run, is signed off. Rows that are not met
 yet, and parts of the specification not built yet, are listed with their
 reasons in `signoff/pending`.
 
