@@ -52,9 +52,10 @@ that the loop bench can open both loops outside the drawn core.
 
 ## Results
 
-Figures of the clean-clone `.ci/run` of this landing on 2026-12-21, on the
-commit before the last three (the tone deck's end-of-hold measurements and a
-longer tone time-out came after it, see below). Every bench of
+Figures of one clean-clone `.ci/run` on 2026-12-21, on the commit that gave
+the settle bench its 40-minute time-out. The commits after it restore the
+tone deck's end-of-hold measurements, give the tone bench 90 minutes and add
+documents (see below). Every bench of
 `signoff/arasha.toml` simulates the extracted netlist of the drawn core
 (capacitance only) with the other blocks as schematics, except the headroom
 bench, which reads the core's three schematic cells. The corners are tt
