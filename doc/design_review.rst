@@ -144,6 +144,8 @@ below are its findings on the switches, the core and their benches.
      - Opamp tail from ten to fourteen units (350 uA), with the loop
        bandwidth at ss_hot up from 83 MHz to 134 MHz.
      - ``settle`` bench at every corner, at most 0.05 % on the schematic.
+       On the extracted core the clean-clone run read at most 0.0070 %
+       (ss_hot).
    * - RV4
      - Common-mode margin 63 degrees at ff_cold, falling about 0.12 degrees
        for each fF on ``vcmfb``.
@@ -151,6 +153,8 @@ below are its findings on the switches, the core and their benches.
      - CMFB tails at two units and its diodes at 3.5:1 to the loads
        instead of 5:1, which moves the ``vcmfb`` pole up.
      - ``loop`` bench at every corner, at least 65 degrees on the schematic.
+       On the extracted core the clean-clone run read at least 69.6 degrees
+       (ff_cold), and the crossings at least 69.5 degrees.
    * - RV5
      - At ss_cold the differential return ratio flattened between 100 MHz and
        500 MHz and the margin read 104 degrees.
