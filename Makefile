@@ -13,7 +13,7 @@ TEMP ?= 27
 VDD ?= 1.8
 
 .PHONY: all netlists layout extract layout-png bench fft test check pending crossings
-all: netlists phases layout
+all: netlists phases layout $(BUILD)/extracted/arasha_core.merged.spice
 
 include mk/phases.mk
 
@@ -37,8 +37,16 @@ $(BUILD)/layout/arasha_core.gds: layout/arasha_core.tcl
 	@! grep -i "error" $(@D)/arasha_core.log || { echo "magic failed, see $(@D)/arasha_core.log" >&2; exit 1; }
 	@test -s $@ || { echo "magic wrote no layout, see $(@D)/arasha_core.log" >&2; exit 1; }
 
-extract: layout netlists
+extract: $(BUILD)/extracted/arasha_core.merged.spice
+
+# the match and Magic's extraction of the drawn core (signoff extract), then the
+# same netlist with each device's parallel fingers merged, which the benches of
+# $(CONFIG) simulate (scripts/merge_fingers.py)
+$(BUILD)/extracted/arasha_core.merged.spice: $(BUILD)/layout/arasha_core.gds $(NETLISTS) scripts/merge_fingers.py
+	@rm -f $@ $(BUILD)/extracted/arasha_core.spice
 	signoff extract signoff/arasha_core.toml
+	python3 scripts/merge_fingers.py $(BUILD)/extracted/arasha_core.spice > $@.tmp
+	@mv $@.tmp $@
 
 # klayout's python module
 PYTHON_EXE ?= python3
@@ -81,10 +89,14 @@ test:
 	python3 -m pytest -q tests
 
 # the drawn core's configuration runs beside the models configuration, and its log follows
+# the drawn core's configuration takes one core beside the models configuration,
+# so that no more simulations run than there are cores
+MODEL_CORES := $(shell n=$$(nproc); test $$n -gt 1 && echo $$((n - 1)) || echo 1)
+
 check: all test
 	@mkdir -p $(BUILD)
-	signoff run signoff/arasha_core.toml > $(BUILD)/signoff_core.log 2>&1 & core=$$!; \
-	signoff run $(CONFIG); models=$$?; \
+	signoff run signoff/arasha_core.toml -j 1 > $(BUILD)/signoff_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) -j $(MODEL_CORES); models=$$?; \
 	wait $$core; core_status=$$?; \
 	echo "== signoff run signoff/arasha_core.toml"; cat $(BUILD)/signoff_core.log; \
 	test $$models -eq 0 && test $$core_status -eq 0

@@ -1,0 +1,4 @@
+.subckt cell a b g vss
+X0 a g b vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=6 w=2 l=0.5
+R0 a b 1k
+.ends
