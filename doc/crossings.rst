@@ -164,12 +164,11 @@ Misses and gaps
   during the core redesign, whose configuration was not kept, read -0.007 V
   on the PMOS cascode at fs, 85 C, 1.71 V with the passives low, a crossing
   that this list does not hold. Both stand in ``signoff/pending``.
-- The ``settle`` bench gave no value at any crossing. Each run passed the
-  20-minute time-out of that configuration while the machine ran the whole
-  sign-off beside it, so the hold error at the crossings is not measured.
-  It stands in ``signoff/pending``.
+- The ``settle`` bench gave no value at any crossing in that run. Each run
+  passed the 20-minute time-out of that configuration while the machine ran
+  the whole sign-off beside it. It was run again on its own (below).
 - The ``offset`` bench with mismatch at ss_cold and ff_cold was stopped
-  before it ran, for machine time, and stands in ``signoff/pending``.
+  before it ran, for machine time. It was run on its own (below).
 - At ff_cold_phigh the bootstrap devices reach 1.94 V for tens of
   picoseconds, as at the ff_cold sign-off corner, and at the 1.71 V crossings
   they reach up to 1.81 V, about 0.1 V above that supply (``switch_stress``
@@ -179,3 +178,63 @@ An earlier run of the same crossings, on the first circuit, found the buffer's
 current source at 0.289 V at sf_cold against the 0.3 V row, which the wider
 follower mended (``doc/design_failures.rst``), and found the loop bench's
 open loop at ff_hot, which the repairs of RV2 and RV6 removed.
+
+Hold error and offset at the crossings
+---------------------------------------
+
+The ``settle`` bench at the nine crossings, run on its own on 2026-12-21
+(``signoff sim bench/crossings.toml settle --corner`` with the nine crossings,
+``-j 5``, on commit 95be4ea, which simulated the unmerged extraction
+of the drawn core, 40-minute time-out; each run took 15 to 20 minutes with
+five to eight simulations on the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - hold error (% of 1 V)
+   * - ff_hot
+     - 0.000684
+   * - ss_cold_plow
+     - 0.000461
+   * - ss_hot_plow
+     - 0.000265
+   * - ff_cold_phigh
+     - 0.001262
+   * - ff_hot_phigh
+     - 0.004595
+   * - sf_cold
+     - 0.00141
+   * - sf_hot
+     - 0.001269
+   * - fs_cold
+     - 0.001083
+   * - fs_hot
+     - 0.001605
+
+Every crossing meets the ``hold_error`` row (at most 0.1 %), the worst being
+ff_hot_phigh at 0.0046 %, within the 0.05 % that RV3 asks of the sign-off
+corners.
+
+The ``offset`` bench with mismatch, 16 fixed-seed samples at each of ss_cold
+and ff_cold, run on its own on 2026-12-21 (``signoff sim bench/crossings.toml
+offset --corner ss_cold,ff_cold -j 3``, on the commit that merges the drawn
+core's fingers, so with ``mult`` on each merged device):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - channel offset, worst of 16 (mV)
+     - sigma of 16 (mV)
+   * - ss_cold
+     - 0.419
+     - 0.12
+   * - ff_cold
+     - 0.306
+     - 0.089
+
+Both meet the ``channel_offset`` row (at most 3 mV). Each channel's own
+output offset spreads by about 3 mV (sigma of 16) at both corners; the two
+channels share the opamp, the buffers, Cs and Co, so their difference
+comes from the channel switches and loads alone.

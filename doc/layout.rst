@@ -6,9 +6,28 @@ script, ``layout/arasha_core.tcl``. Every device is a cell made by the kit's
 own Magic generator (``sky130::sky130_fd_pr__*_draw``), and the script places
 these cells and draws every wire itself. ``make layout`` writes
 ``build/layout/arasha_core.gds``, and ``make extract`` runs the match and
-writes the flat extracted netlist to ``build/extracted/arasha_core.spice``.
-Once the core is listed with its layout, every bench of both configurations
-simulates that extracted netlist, with capacitance only.
+writes the flat extracted netlist to ``build/extracted/arasha_core.spice``
+(``signoff extract``, capacitance only). The benches of
+``signoff/arasha_core.toml`` simulate that netlist as it is.
+
+Magic extracts each finger of a drawn array as a transistor of its own, so that
+netlist holds 225 transistors where the three schematics hold 50, and a
+whole-SHA transient cost about 1.45 times as much as on the schematic core
+(a 200 ns slice of the tone bench at tt, 229 s against 158 s, both runs side by
+side on a loaded machine). ``make extract`` therefore also writes
+``build/extracted/arasha_core.merged.spice`` with ``scripts/merge_fingers.py``,
+and the benches of ``signoff/arasha.toml`` simulate that one (its ``extracted``
+key). It is the same netlist with the parallel fingers of each device (same
+model, W, L, gate, bulk and pair of diffusion nets) written as one instance with
+``m`` and ``mult`` equal to the number of fingers, each net's drain and source
+area and perimeter summed and shared out again, and the dummies whose four
+terminals are one net left out, which leaves 50 transistors. Every capacitor
+is kept. ``mult`` makes the
+kit's mismatch scale with the merged area, as for separate fingers. The loop
+bench at tt reads the same figures from both netlists (phase margin 83.9614 deg,
+common-mode margin 71.5756 deg), and the same slice of the tone bench took
+160 s, as long as on the schematic core. The merge has its own unit tests
+(``tests/test_merge_fingers.py``).
 
 .. image:: arasha_core.png
 

@@ -185,7 +185,7 @@ reasons in `signoff/pending`.
 | Netgen | LVS of the drawn core, run by signoff |
 | KLayout (Python module) | DRC under signoff, and the picture of the layout |
 | SKY130 (sky130A) under `$PDK_ROOT` | device models and standard cells |
-| Python 3 with numpy and pytest | FFT, netlist conversion, unit tests |
+| Python 3 with numpy and pytest | FFT, netlist conversion, the finger merge of the extracted core, unit tests |
 
 `.ci/run` installs the Python packages and checks that the other tools, which
 come with the machine's image, are present.
