@@ -237,4 +237,5 @@ core's fingers, so with ``mult`` on each merged device):
 Both meet the ``channel_offset`` row (at most 3 mV). Each channel's own
 output offset spreads by about 3 mV (sigma of 16) at both corners; the two
 channels share the opamp, the buffers, Cs and Co, so their difference
-comes from the channel switches and loads alone.
+comes from what they do not share: the channel switches, their bootstrap
+circuits and their sampling instants.
