@@ -88,9 +88,8 @@ crossings: all
 test:
 	python3 -m pytest -q tests
 
-# the drawn core's configuration runs beside the models configuration, and its log follows
-# the drawn core's configuration takes one core beside the models configuration,
-# so that no more simulations run than there are cores
+# the drawn core's configuration runs on one core beside the models configuration,
+# so that no more simulations run than there are cores, and its log follows
 MODEL_CORES := $(shell n=$$(nproc); test $$n -gt 1 && echo $$((n - 1)) || echo 1)
 
 check: all test

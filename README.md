@@ -52,60 +52,48 @@ that the loop bench can open both loops outside the drawn core.
 
 ## Results
 
-Figures of one clean-clone `.ci/run` on 2026-12-21, on the commit that gave
-the settle bench its 40-minute time-out. The commits after it restore the
-tone deck's end-of-hold measurements, give the tone bench 90 minutes and add
-documents (see below). Every bench of
-`signoff/arasha.toml` simulates the extracted netlist of the drawn core
-(capacitance only) with the other blocks as schematics, except the headroom
-bench, which reads the core's three schematic cells. The corners are tt
-(1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold
-(1.89 V, -40 C).
+Figures of one clean-clone `.ci/run` on 2026-12-21, on commit 233d7a1, with
+the machine running nothing else. The commits after it change documents and
+`signoff/pending` only. `signoff run signoff/arasha.toml` ended in
+`SIGNOFF OPEN`: every row that has a bench is met at every corner, and what
+failed is on the pending list (the model, the logic bench and the flow, not
+built yet). `signoff run signoff/arasha_core.toml` ended in `SIGNOFF PASS`
+(DRC, LVS, extraction, the core's start-up rows at the four corners, and the
+layout fault caught). The start-up fault was caught.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| SFDR, 9.375 MHz at 40 MS/s (dB) | at least 60 | no value | no value | 73.6 | no value |
-| output, differential (Vpp) | at least 1.0 | no value | no value | 1.050 | no value |
-| hold error (% of 1 V) | at most 0.1 | 0.0008 | 0.0048 | 0.0070 | 0.0004 |
-| hold-loop phase margin (deg) | at least 55 | 84.0 | 85.7 | 85.2 | 83.5 |
-| common-mode loop phase margin (deg) | at least 55 | 71.6 | 73.6 | 73.3 | 69.6 |
-| hold-loop unity-gain frequency (MHz) | | 150 | 123 | 124 | 181 |
-| headroom, worst of -40 C, 85 C, 1.71 V, 1.89 V (V) | at least 0.05 | 0.082 | 0.080 | 0.080 | 0.076 |
-| channel offset, worst of 16 mismatch samples (mV) | at most 3 | 0.23 | | | |
-| bias error 1 us after enable or a 10 us ramp (%) | at most 5 | below 1.1e-8 | below 1.1e-8 | below 1.1e-8 | below 1.1e-8 |
-| S_fb plate release after the channel gate (ps) | at least 150 | 442 | 498 | 666 | 271 |
-| supply power at ss_hot (mW) | | | | 6.38 | |
+Every bench of `signoff/arasha.toml` simulates the extracted netlist of the
+drawn core (capacitance only, with each device's fingers merged, see
+`doc/layout.rst`) and the other blocks as schematics; the headroom bench alone
+reads the core's three schematic cells, because device parameters such as
+Vdsat cannot be reached in the extraction. signoff prints "met on the
+schematic" for every row, because the buffers, switches and phase generator
+are not drawn. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C),
+ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C).
 
-That run ended in `SIGNOFF FAIL` for `signoff/arasha.toml` and in
-`SIGNOFF PASS` for `signoff/arasha_core.toml` (DRC, LVS, extraction, the
-core's start-up rows at the four corners, and the layout fault caught). The
-start-up fault was caught on the extracted core. Two causes made the models
-configuration fail, and neither is a missed limit:
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | netlist of the core |
+|---|---|---|---|---|---|---|
+| SFDR, 9.375 MHz at 40 MS/s (dB) | at least 60 | 83.3 | 73.4 | 73.7 | 101.2 | extracted |
+| output, differential (Vpp) | at least 1.0 | 1.050 | 1.058 | 1.050 | 1.051 | extracted |
+| hold error (% of 1 V) | at most 0.1 | 0.0008 | 0.0048 | 0.0070 | 0.0004 | extracted |
+| hold-loop phase margin (deg) | at least 55 | 84.0 | 85.7 | 85.2 | 83.5 | extracted |
+| common-mode loop phase margin (deg) | at least 55 | 71.6 | 73.6 | 73.3 | 69.6 | extracted |
+| hold-loop unity-gain frequency (MHz) | | 150 | 123 | 124 | 181 | extracted |
+| headroom, worst of -40 C, 85 C, 1.71 V, 1.89 V (V) | at least 0.05 | 0.082 | 0.080 | 0.080 | 0.076 | schematic |
+| channel offset, worst of 16 mismatch samples (mV) | at most 3 | 0.24 | | | | extracted |
+| bias error 1 us after enable or a 10 us ramp (%) | at most 5 | below 2.1e-9 | below 2.1e-9 | below 2.1e-9 | below 2.1e-9 | extracted |
+| S_fb plate release after the channel gate (ps) | at least 150 | 442 | 498 | 666 | 271 | extracted |
+| opamp outputs against vcmo between holds (V) | at most 0.2 | 0.110 | 0.098 | 0.105 | 0.110 | extracted |
+| lowest hold node between holds (V) | at least 0 | 0.145 | 0.102 | 0.136 | 0.188 | extracted |
+| drift of a held sample on CL (mV) | at most 0.2 | 0.0091 | 0.0038 | 0.0064 | 0.0110 | extracted |
+| supply power (mW) | at most 28 | 6.91 | 4.38 | 6.38 | 7.08 | extracted |
 
-- The tone runs at tt, ss_cold and ff_cold passed their 60-minute time-out.
-  The machine ran other simulations beside CI, and a tone run on the
-  extracted core took about 48 CPU minutes in that run (about 13 on the
-  schematic core in the previous landing). The time-out is now 90 minutes. Only ss_hot
-  finished, and its SFDR of 73.6 dB is above the 70.2 dB that the schematic
-  core gave at ss_hot.
-- The tone deck of that commit lacked the end-of-hold measurements
-  (`gap_out_dev_max_v`, `gap_node_min_v`, `held_drift_max_mv`), which had
-  been left out of the merge of the switch cells. They are restored. On the
-  schematic core those rows read, at tt, ss_cold, ss_hot and ff_cold, 0.113,
-  0.107, 0.089 and 0.126 V of output excursion, at least 0.40 V on the hold
-  nodes, and at most 0.010 mV of drift on the held sample
-  (`signoff sim signoff/arasha.toml tone` at each corner, before the core
-  was drawn).
-
-The tone figures at tt, ss_cold and ff_cold on the extracted core are
-therefore not measured in a whole run yet. Single runs of the tone bench on
-the schematic core gave 78.4 dB at tt, 73.5 dB at ss_cold and 91.5 dB at
-ff_cold, and 84.9 dB at tt with the wider input follower and the first
-switches.
-
-The crossings of `make crossings` are in `doc/crossings.rst`. The
-real-number model, the logic bench and the flow are not built yet, so their
-rows stand in `signoff/pending`, with the crossing gaps.
+The power row stands at tt alone; the other corners' power is printed by the
+same tone runs. The switch, timing, buffer and phase-generator rows are all
+met at every corner (`build/signoff/arasha/spec/table.md` of a run holds them
+all). The crossings of `make crossings`, with the hold error at nine
+crossings and the offset at ss_cold and ff_cold, are in `doc/crossings.rst`.
+The real-number model, the logic bench and the flow are not built yet, so
+their rows stand in `signoff/pending`, with the crossing gaps.
 
 ## Drawn core
 
@@ -121,22 +109,32 @@ plan, the matching, the labelled nets and the extracted wire loads are in
 
 ![arasha_core](doc/arasha_core.png)
 
-Time of one run of each bench in the clean-clone run above, eight
-single-threaded runs side by side on eight cores, with other simulations
-beside it for part of the time (the whole `.ci/run` took about 63 minutes of
-wall time, against an aim of 30):
+Time of each bench in the clean-clone run above (commit 233d7a1), seven
+single-threaded simulations side by side for the models configuration and one
+for the drawn core's. The whole `.ci/run` took 2197 s (36.6 minutes) of wall
+time, against the specification's aim of 30; the spec stage of
+`signoff/arasha.toml` took 2157 s of it.
 
-| bench | what it runs | one run |
-|---|---|---|
-| tone | 64 samples after 150 ns, whole SHA, extracted core | about 48 CPU min (ss_hot), the others stopped at 60 min |
-| settle | two whole SHAs, 232 ns, extracted core | under 25 CPU min |
-| offset | whole SHA, 170 ns, 16 mismatch samples at tt | about 5 min each |
-| loop, headroom, startup, switches, timing, buffer, phases | short benches | under a minute each |
-| drawn core | DRC, LVS, extraction, start-up at four corners, layout fault | about 4 min in all |
+| bench | what it runs | one run | all runs, CPU min |
+|---|---|---|---|
+| tone | 64 samples after 150 ns, whole SHA, extracted core | 31 to 36 min | 135 |
+| settle | two whole SHAs, 232 ns, extracted core | 12 to 13.5 min | 50 |
+| offset | whole SHA, 170 ns, 16 mismatch samples at tt | 3 to 3.7 min | 54 |
+| loop, headroom, startup, switches, timing, buffer, phases | short benches | under a minute | 8 |
+| start-up fault | rebuild of the patched core, start-up at four corners | 21 s in all | |
+| drawn core | DRC, LVS, extraction, start-up at four corners, layout fault | about 3.5 min in all | |
+
+The times are wall times of runs that shared the machine; a tone run takes
+about 1.9 times as long beside seven other simulations as beside one
+(a 200 ns slice at tt on the schematic core, 158 s against 85 s). About 250 CPU minutes
+of such runs on seven cores cannot finish in 30 minutes. What was tried, with
+its figure, is in the `ci_time` row of `signoff/pending`.
 
 In a profile of a 40 ns slice of the tone bench on the schematic core, about
 four fifths of the time went into the 334 transistors of the phase generator.
-The extracted core has not been profiled yet.
+The tone deck keeps `reltol=1e-4`: single tone runs at tt on commit 233d7a1
+with 3e-4 and 1e-3 gave 81.2 and 73.5 dB of SFDR against the 83.3 dB above,
+so a looser tolerance puts numerical error into the record.
 
 ## Use
 
