@@ -263,3 +263,18 @@ half swing at tt and 80 ps after it at ff_cold in the ``timing`` bench with
 the first links, against the 150 ps row. The two delay inverters of the hold
 driver now have their slow device (L = 1.2 um) on the opening edge alone,
 which gives 270 ps at ff_cold and closes S_fb about 0.3 ns sooner than before.
+
+Extracted core too slow for CI
+------------------------------
+
+The first whole run with the drawn core took about 63 minutes, and the tone
+runs passed their 60-minute time-out. Magic extracts each finger of a drawn
+array as a transistor of its own, so the core reached ngspice as 225 BSIM
+instances where its schematics hold 50: a 200 ns slice of the tone bench at
+tt took 229 s against 158 s on the schematic core, side by side. The benches
+of ``signoff/arasha.toml`` now simulate the same extraction with each
+device's parallel fingers merged into one instance with ``m`` and ``mult``
+(``scripts/merge_fingers.py``, ``doc/layout.rst``); the slice took 160 s, and
+the loop bench reads the same margins from both netlists. The whole
+clean-clone run then took 36.6 minutes; the rest of the gap to 30 is in
+``signoff/pending`` (``ci_time``).

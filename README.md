@@ -150,7 +150,9 @@ Settling step and tone at a corner (process tt, ss or ff, or a corner name of
     make fft
 
 The drawn core (after `make`), its extracted netlist in
-`build/extracted/arasha_core.spice`, and the picture in `doc/`:
+`build/extracted/arasha_core.spice`, the same netlist with the fingers merged
+in `build/extracted/arasha_core.merged.spice` (which the benches of
+`signoff/arasha.toml` simulate), and the picture in `doc/`:
 
     make layout extract
     make layout-png
