@@ -144,8 +144,8 @@ below are its findings on the switches, the core and their benches.
      - Opamp tail from ten to fourteen units (350 uA), with the loop
        bandwidth at ss_hot up from 83 MHz to 134 MHz.
      - ``settle`` bench at every corner, at most 0.05 % on the schematic.
-       On the extracted core the clean-clone run read at most 0.0070 %
-       (ss_hot).
+       On the extracted core the clean-clone run on commit 233d7a1 read at
+       most 0.0070 % (ss_hot), and the crossings at most 0.0046 %.
    * - RV4
      - Common-mode margin 63 degrees at ff_cold, falling about 0.12 degrees
        for each fF on ``vcmfb``.
@@ -153,8 +153,8 @@ below are its findings on the switches, the core and their benches.
      - CMFB tails at two units and its diodes at 3.5:1 to the loads
        instead of 5:1, which moves the ``vcmfb`` pole up.
      - ``loop`` bench at every corner, at least 65 degrees on the schematic.
-       On the extracted core the clean-clone run read at least 69.6 degrees
-       (ff_cold), and the crossings at least 69.5 degrees.
+       On the extracted core the clean-clone run on commit 233d7a1 read at
+       least 69.6 degrees (ff_cold), and the crossings at least 69.5 degrees.
    * - RV5
      - At ss_cold the differential return ratio flattened between 100 MHz and
        500 MHz and the margin read 104 degrees.
@@ -191,8 +191,9 @@ The rows below are its findings that this design answers so far.
      - serious
      - ``tests/faults/bias_startup.patch`` moves the start-up gate in the
        bias schematic and in the layout table of ``layout/arasha_core.tcl``
-       together, and its build is ``make netlists layout``. The nets that
-       benches probe are labelled in the core's top cell.
+       together, and its build is ``make netlists layout extract``, which
+       also writes the merged extraction that the benches simulate. The nets
+       that benches probe are labelled in the core's top cell.
      - The ``[[fault]]`` of ``signoff/arasha.toml`` caught on the extracted
        core in the whole run.
    * - PR2
@@ -208,7 +209,11 @@ The rows below are its findings that this design answers so far.
      - The CPU budget assumed 8 minutes a tone run and 3 a settle run, and
        left out the drawn core's runs and the fault stage.
      - serious
-     - The two configurations run side by side in ``make check``, and the
-       budget is taken from the measured times of the whole run.
-     - The clean-clone ``.ci/run`` timed bench by bench in the README.
+     - The two configurations run side by side in ``make check`` (the
+       drawn core's on one core), the benches simulate the drawn core with
+       its fingers merged, and the budget is taken from the measured times
+       of the whole run.
+     - The clean-clone ``.ci/run`` on commit 233d7a1 timed bench by bench in
+       the README: 36.6 minutes, over the 30-minute aim, listed as
+       ``ci_time`` in ``signoff/pending`` with its attempts.
 
