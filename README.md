@@ -134,7 +134,9 @@ In a profile of a 40 ns slice of the tone bench on the schematic core, about
 four fifths of the time went into the 334 transistors of the phase generator.
 The tone deck keeps `reltol=1e-4`: single tone runs at tt on commit 233d7a1
 with 3e-4 and 1e-3 gave 81.2 and 73.5 dB of SFDR against the 83.3 dB above,
-so a looser tolerance puts numerical error into the record.
+so a looser tolerance puts numerical error into the record. A run with 3e-5
+gave 83.0 dB and took 48 minutes alone, so 1e-4 is within 0.3 dB of a
+tolerance three times tighter.
 
 ## Use
 
