@@ -2,8 +2,8 @@
 """Merge the parallel fingers of each device in an extracted netlist.
 
 Magic extracts a drawn finger array as one transistor a finger, so the drawn
-core reaches ngspice as about 240 BSIM instances where the schematic has about
-30, and each whole-SHA transient costs about 1.6 times as much. This writes the
+core reaches ngspice as 225 transistors where its schematics hold 50, and a
+whole-SHA transient costs about 1.45 times as much. This writes the
 same circuit with fewer instances:
 
 - transistors with the same model, W, L, gate, bulk and pair of diffusion nets
@@ -55,7 +55,7 @@ def number(value):
 def merge(lines, name="netlist"):
     """Return the merged netlist lines; raise NetlistError on any line it cannot read."""
     out = []
-    groups = {}  # key -> dict(name, d, s, g, b, model, w, l, count, index)
+    groups = {}  # key -> dict(name, d, s, g, b, model, w, l, count)
     area = {}  # (key, net) -> [ad-or-as, pd-or-ps] summed over the group
     subckts = 0
     ends = 0

@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import subprocess
 import sys
@@ -7,13 +6,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import script_module
+
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "fft.py"
 CASES = ROOT / "tests" / "cases" / "fft"
 
-spec = importlib.util.spec_from_file_location("fft", SCRIPT)
-fft = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(fft)
+fft, SCRIPT = script_module.load("fft")
 
 LENGTH = 64
 TONE_BIN = 15

@@ -1,17 +1,15 @@
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+import script_module
+
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "merge_fingers.py"
 CASES = ROOT / "tests" / "cases" / "merge_fingers"
 
-spec = importlib.util.spec_from_file_location("merge_fingers", SCRIPT)
-merge_fingers = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(merge_fingers)
+merge_fingers, SCRIPT = script_module.load("merge_fingers")
 
 
 def merged(name):

@@ -53,8 +53,9 @@ that the loop bench can open both loops outside the drawn core.
 ## Results
 
 Figures of one clean-clone `.ci/run` on 2026-12-21, on commit 233d7a1, with
-the machine running nothing else. The commits after it change documents and
-`signoff/pending` only. `signoff run signoff/arasha.toml` ended in
+the machine running nothing else. The commits after it change documents,
+comments, the loading of scripts in the unit tests and `signoff/pending`;
+the benches, decks and circuits are as in that run. `signoff run signoff/arasha.toml` ended in
 `SIGNOFF OPEN`: every row that has a bench is met at every corner, and what
 failed is on the pending list (the model, the logic bench and the flow, not
 built yet). `signoff run signoff/arasha_core.toml` ended in `SIGNOFF PASS`
