@@ -93,8 +93,9 @@ same tone runs. The switch, timing, buffer and phase-generator rows are all
 met at every corner (`build/signoff/arasha/spec/table.md` of a run holds them
 all). The crossings of `make crossings`, with the hold error at nine
 crossings and the offset at ss_cold and ff_cold, are in `doc/crossings.rst`.
-The real-number model, the logic bench and the flow are not built yet, so
-their rows stand in `signoff/pending`, with the crossing gaps.
+The real-number model and the flow are not built yet, so their rows stand in
+`signoff/pending`, with the crossing gaps. The logic bench of the phase
+generator was added after that run, and its figures are in `doc/logic.rst`.
 
 ## Drawn core
 
@@ -165,6 +166,14 @@ results in `build/crossings/` (outside CI, about 40 minutes on 8 cores):
 
     make crossings
 
+The logic bench runs a self-checking testbench and a reset test of the phase
+generator's RTL in Icarus Verilog, which print `failures` and
+`unknown_outputs` in a second or two (`doc/logic.rst`). The same script is the
+bench `logic` of `signoff/arasha.toml`:
+
+    make logic
+    signoff sim signoff/arasha.toml logic --out build/sim-logic
+
 Tests, then the whole sign-off:
 
     make check
@@ -184,11 +193,13 @@ reasons in `signoff/pending`.
 | ngspice 45 | every bench |
 | xschem | netlists of the leaf cells |
 | Yosys | synthesis of the phase generator onto sky130_fd_sc_hd |
+| Icarus Verilog | the logic bench of the phase generator's RTL |
 | Magic | the drawn core, from the kit's device generators; extraction and DRC under signoff |
 | Netgen | LVS of the drawn core, run by signoff |
 | KLayout (Python module) | DRC under signoff, and the picture of the layout |
 | SKY130 (sky130A) under `$PDK_ROOT` | device models and standard cells |
 | Python 3 with numpy and pytest | FFT, netlist conversion, the finger merge of the extracted core, unit tests |
 
-`.ci/run` installs the Python packages and checks that the other tools, which
-come with the machine's image, are present.
+`.ci/run` installs the Python packages, and Icarus Verilog from apt where it
+is missing, and checks that the other tools, which come with the machine's
+image, are present.
