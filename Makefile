@@ -12,7 +12,7 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 
-.PHONY: all netlists layout extract layout-png bench fft test check pending crossings logic
+.PHONY: all netlists layout extract layout-png corner bench fft model-long test check pending crossings logic
 all: netlists phases layout $(BUILD)/extracted/arasha_core.merged.spice
 
 include mk/phases.mk
@@ -60,8 +60,11 @@ corner_ss := ss_cold
 corner_ff := ff_cold
 SIGNOFF_CORNER = $(or $(corner_$(CORNER)),$(filter tt ss_cold ss_hot ff_cold,$(CORNER)))
 
-bench: all
+# before the build, so that a wrong corner stops at once
+corner:
 	@test -n "$(SIGNOFF_CORNER)" || { echo "unknown corner '$(CORNER)': use tt, ss, ff, ss_cold, ss_hot or ff_cold" >&2; exit 2; }
+
+bench: corner all
 	signoff sim $(CONFIG) settle --corner $(SIGNOFF_CORNER) --at temp=$(TEMP) --at vdd=$(VDD)
 	signoff sim $(CONFIG) tone --corner $(SIGNOFF_CORNER) --at temp=$(TEMP) --at vdd=$(VDD)
 
@@ -70,6 +73,12 @@ fft:
 	@record=$$(ls -t $$(find $(BUILD)/signoff -name tone_record.txt 2>/dev/null) 2>/dev/null | head -n 1); \
 	test -n "$$record" || { echo "no tone record under $(BUILD)/signoff: run make bench first" >&2; exit 1; }; \
 	echo "$$record"; python3 scripts/fft.py "$$record"
+
+# block runs at a corner, the model fitted to them, and its 1024-point record with noise
+model-long: corner all
+	@mkdir -p $(BUILD)/model-long
+	signoff sim $(CONFIG) model --corner $(SIGNOFF_CORNER) --at temp=$(TEMP) --at vdd=$(VDD) \
+	  --out $(BUILD)/model-long/$(CORNER)_$(TEMP)_$(VDD)
 
 # crossings that the sign-off corners leave out, outside CI; a missed row is reported, then fails the target
 CROSSINGS := ff_hot,ss_cold_plow,ss_hot_plow,ff_cold_phigh,ff_hot_phigh,sf_cold,sf_hot,fs_cold,fs_hot

@@ -73,8 +73,14 @@ def analyse(samples, fundamental=None):
         return 10 * math.log10(max(level, floor) / carrier)
 
     spurs = band[band != fundamental]
+
+    # every bin but dc and the fundamental, with fs/2, which has no mirror image
+    others = 2 * power[spurs].sum() + power[length // 2]
+    sndr_db = 10 * math.log10(2 * carrier / max(others, 2 * floor))
+
     return {
         "sfdr_db": -dbc(power[spurs].max()),
+        "sndr_db": sndr_db,
         "out_vppd": 2 * 2 * abs(spectrum[fundamental]) / length,
         "hd3_dbc": dbc(power[alias(3 * fundamental, length)]),
         "hd2_dbc": dbc(power[alias(2 * fundamental, length)]),

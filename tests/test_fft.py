@@ -94,3 +94,25 @@ def test_bad_record_fails(tmp_path, name, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert result.stdout == ""
+
+
+def test_sndr_sums_every_spur():
+    samples = tone(spurs=[(7, -60), (25, -66)])
+    expected = -10 * np.log10(10 ** (-60 / 10) + 10 ** (-66 / 10))
+    assert fft.analyse(samples)["sndr_db"] == pytest.approx(expected, abs=0.05)
+
+
+def test_sndr_counts_half_rate_spur_once():
+    # 0.5 V peak carries 0.125 W; 5 mV at fs/2 carries 25 uW, 36.99 dB below
+    samples = tone() + 0.005 * (-1.0) ** np.arange(LENGTH)
+    assert fft.analyse(samples)["sndr_db"] == pytest.approx(36.99, abs=0.05)
+
+
+def test_sndr_of_white_noise():
+    length = 1024
+    k = np.arange(length)
+    rng = np.random.default_rng(7)
+    noise = 250e-6 * rng.standard_normal(length)
+    samples = 0.5 * np.sin(2 * np.pi * 239 * k / length) + noise
+    expected = 10 * np.log10(0.125 / np.mean(noise**2))
+    assert fft.analyse(samples, 239)["sndr_db"] == pytest.approx(expected, abs=0.1)
