@@ -12,7 +12,7 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 
-.PHONY: all netlists layout extract layout-png bench fft test check pending crossings logic
+.PHONY: all netlists layout extract layout-png plots bench fft test check pending crossings logic
 all: netlists phases layout $(BUILD)/extracted/arasha_core.merged.spice
 
 include mk/phases.mk
@@ -53,6 +53,12 @@ PYTHON_EXE ?= python3
 
 layout-png: $(BUILD)/layout/arasha_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/arasha_core.png
+
+# plots of doc/datasheet.rst from a run's folder, outside CI (needs matplotlib)
+RUN ?= $(BUILD)/signoff/arasha
+
+plots:
+	python3 scripts/datasheet_plots.py --run $(RUN) --doc doc
 
 # process corner to the configuration's corner of that process; TEMP and VDD override it
 corner_tt := tt

@@ -80,5 +80,10 @@ echo "ugf_mhz = $&ugf_mhz"
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
 echo "pm_deg = $&pm_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
+
+* both return ratios for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt tddb tdph tcdb tcph
 .endc
 .end

@@ -82,5 +82,19 @@ meas tran vb find db at=$&trb
 let hold_error_pct = 100*abs(va - vb)/1.0
 echo "held sample $&va V, after a tenfold hold $&vb V"
 echo "hold_error_pct = $&hold_error_pct"
+
+* data of the datasheet plot, both outputs from just before the sampling edge to the normal copy's reading
+* the window is cut by index, and each cut vector takes hold_time as its own scale because wrdata
+* refuses vectors that are shorter than the plot's scale
+let first = length(time) - mean(time ge tsa - 2n)*length(time)
+let last = length(time) - mean(time gt tra)*length(time) - 1
+let hold_time = time[$&first,$&last]
+let hold_a = da[$&first,$&last]
+let hold_b = db[$&first,$&last]
+setscale hold_a hold_time
+setscale hold_b hold_time
+set wr_singlescale
+set wr_vecnames
+wrdata settle_wave.txt hold_a hold_b
 .endc
 .end

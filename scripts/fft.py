@@ -75,6 +75,7 @@ def analyse(samples, fundamental=None):
     spurs = band[band != fundamental]
     return {
         "sfdr_db": -dbc(power[spurs].max()),
+        "spur": int(spurs[np.argmax(power[spurs])]),
         "out_vppd": 2 * 2 * abs(spectrum[fundamental]) / length,
         "hd3_dbc": dbc(power[alias(3 * fundamental, length)]),
         "hd2_dbc": dbc(power[alias(2 * fundamental, length)]),

@@ -54,7 +54,9 @@ def test_known_tone_from_command_line(tmp_path):
 
 @pytest.mark.parametrize("spurs", [[(7, -70), (25, -64)], [(7, -64), (25, -70)]])
 def test_worst_of_two_spurs(spurs):
-    assert fft.analyse(tone(spurs=spurs))["sfdr_db"] == pytest.approx(64, abs=0.1)
+    result = fft.analyse(tone(spurs=spurs))
+    assert result["sfdr_db"] == pytest.approx(64, abs=0.1)
+    assert result["spur"] == (7 if spurs[0][1] == -64 else 25)
 
 
 def test_half_rate_spur_and_dc_are_ignored():
