@@ -52,10 +52,14 @@ that the loop bench can open both loops outside the drawn core.
 
 ## Results
 
+The datasheet, with pins, timing, power and plots, is `doc/datasheet.rst`.
+
 Figures of one clean-clone `.ci/run` on 2026-12-21, on commit 233d7a1, with
 the machine running nothing else. The commits after it change documents,
-comments, the loading of scripts in the unit tests and `signoff/pending`;
-the benches, decks and circuits are as in that run. `signoff run signoff/arasha.toml` ended in
+comments, the loading of scripts in the unit tests and `signoff/pending`.
+The loop and settle decks also write the data of the datasheet's plots now,
+and a tt run of each printed the same figures as that run. The circuits are
+as in that run. `signoff run signoff/arasha.toml` ended in
 `SIGNOFF OPEN`: every row that has a bench is met at every corner, and what
 failed is on the pending list (the model, the logic bench and the flow, not
 built yet). `signoff run signoff/arasha_core.toml` ended in `SIGNOFF PASS`
@@ -166,6 +170,11 @@ results in `build/crossings/` (outside CI, about 40 minutes on 8 cores):
 
     make crossings
 
+The plots of the datasheet, from the folder of a run (outside CI; they need
+matplotlib, `python3 -m pip install matplotlib`):
+
+    make plots RUN=build/signoff/arasha
+
 The logic bench runs a self-checking testbench and a reset test of the phase
 generator's RTL in Icarus Verilog, which print `failures` and
 `unknown_outputs` in a second or two (`doc/logic.rst`). The same script is the
@@ -199,6 +208,7 @@ reasons in `signoff/pending`.
 | KLayout (Python module) | DRC under signoff, and the picture of the layout |
 | SKY130 (sky130A) under `$PDK_ROOT` | device models and standard cells |
 | Python 3 with numpy and pytest | FFT, netlist conversion, the finger merge of the extracted core, unit tests |
+| matplotlib | the datasheet's plots (`make plots`), outside CI |
 
 `.ci/run` installs the Python packages, and Icarus Verilog from apt where it
 is missing, and checks that the other tools, which come with the machine's
