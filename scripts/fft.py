@@ -81,6 +81,7 @@ def analyse(samples, fundamental=None):
     return {
         "sfdr_db": -dbc(power[spurs].max()),
         "sndr_db": sndr_db,
+        "spur": int(spurs[np.argmax(power[spurs])]),
         "out_vppd": 2 * 2 * abs(spectrum[fundamental]) / length,
         "hd3_dbc": dbc(power[alias(3 * fundamental, length)]),
         "hd2_dbc": dbc(power[alias(2 * fundamental, length)]),
