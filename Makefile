@@ -12,7 +12,7 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 
-.PHONY: all netlists layout extract layout-png bench fft test check pending crossings
+.PHONY: all netlists layout extract layout-png bench fft flow test check pending crossings
 all: netlists phases layout $(BUILD)/extracted/arasha_core.merged.spice
 
 include mk/phases.mk
@@ -84,6 +84,10 @@ crossings: all
 	  --out $(BUILD)/crossings/offset > $(BUILD)/crossings/offset.log 2>&1; echo $$? > $(BUILD)/crossings/offset.status
 	@grep -h '^row' $(BUILD)/crossings/corners.log $(BUILD)/crossings/offset.log
 	@test "$$(cat $(BUILD)/crossings/corners.status $(BUILD)/crossings/offset.status)" = "$$(printf '0\n0')"
+
+# the phase generator's layout by the stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh
 
 test:
 	python3 -m pytest -q tests
