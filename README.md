@@ -93,8 +93,9 @@ same tone runs. The switch, timing, buffer and phase-generator rows are all
 met at every corner (`build/signoff/arasha/spec/table.md` of a run holds them
 all). The crossings of `make crossings`, with the hold error at nine
 crossings and the offset at ss_cold and ff_cold, are in `doc/crossings.rst`.
-The real-number model, the logic bench and the flow are not built yet, so
-their rows stand in `signoff/pending`, with the crossing gaps.
+The real-number model and the logic bench are not built yet, so their rows
+stand in `signoff/pending`, with the crossing gaps. The phase generator's layout
+by the OpenROAD flow and the figures of the flow rows are in `doc/flow.rst`.
 
 ## Drawn core
 
@@ -160,6 +161,11 @@ in `build/extracted/arasha_core.merged.spice` (which the benches of
     make layout extract
     make layout-png
 
+The phase generator placed and routed by the OpenROAD flow, in `build/flow`
+(about 3 minutes on one core), with its slack and routing violations:
+
+    make flow
+
 The short benches at the crossings that the sign-off corners leave out, with
 results in `build/crossings/` (outside CI, about 40 minutes on 8 cores):
 
@@ -184,6 +190,7 @@ reasons in `signoff/pending`.
 | ngspice 45 | every bench |
 | xschem | netlists of the leaf cells |
 | Yosys | synthesis of the phase generator onto sky130_fd_sc_hd |
+| OpenROAD and its flow scripts (`$FLOW_HOME`) | layout of the phase generator on sky130hd |
 | Magic | the drawn core, from the kit's device generators; extraction and DRC under signoff |
 | Netgen | LVS of the drawn core, run by signoff |
 | KLayout (Python module) | DRC under signoff, and the picture of the layout |
