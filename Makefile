@@ -12,7 +12,7 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 
-.PHONY: all netlists layout extract layout-png plots corner bench fft model-long test check pending crossings logic
+.PHONY: all netlists layout extract layout-png plots corner bench fft model-long flow test check pending crossings logic
 all: netlists phases layout $(BUILD)/extracted/arasha_core.merged.spice
 
 include mk/phases.mk
@@ -103,6 +103,10 @@ crossings: all
 # testbenches of the phase generator's RTL in Icarus
 logic:
 	bench/logic.sh
+
+# the phase generator's layout by the stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh
 
 test:
 	python3 -m pytest -q tests

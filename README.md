@@ -97,9 +97,10 @@ same tone runs. The switch, timing, buffer and phase-generator rows are all
 met at every corner (`build/signoff/arasha/spec/table.md` of a run holds them
 all). The crossings of `make crossings`, with the hold error at nine
 crossings and the offset at ss_cold and ff_cold, are in `doc/crossings.rst`.
-The real-number model and the flow are not built yet, so their rows stand in
+The real-number model is not built yet in that run, so its rows stand in
 `signoff/pending`, with the crossing gaps. The logic bench of the phase
-generator was added after that run, and its figures are in `doc/logic.rst`.
+generator and its layout by the OpenROAD flow were added after that run, and
+their figures are in `doc/logic.rst` and `doc/flow.rst`.
 
 ## Drawn core
 
@@ -165,6 +166,11 @@ in `build/extracted/arasha_core.merged.spice` (which the benches of
     make layout extract
     make layout-png
 
+The phase generator placed and routed by the OpenROAD flow, in `build/flow`
+(about 3 minutes on one core), with its slack and routing violations:
+
+    make flow
+
 The short benches at the crossings that the sign-off corners leave out, with
 results in `build/crossings/` (outside CI, about 40 minutes on 8 cores):
 
@@ -203,6 +209,7 @@ reasons in `signoff/pending`.
 | xschem | netlists of the leaf cells |
 | Yosys | synthesis of the phase generator onto sky130_fd_sc_hd |
 | Icarus Verilog | the logic bench of the phase generator's RTL |
+| OpenROAD and its flow scripts (`$FLOW_HOME`) | layout of the phase generator on sky130hd |
 | Magic | the drawn core, from the kit's device generators; extraction and DRC under signoff |
 | Netgen | LVS of the drawn core, run by signoff |
 | KLayout (Python module) | DRC under signoff, and the picture of the layout |
