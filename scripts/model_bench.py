@@ -16,7 +16,7 @@ import model_fit  # noqa: E402
 from model_fit import FitError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DECKS = ["ramp", "track", "hold", "slew"]
+DECKS = ["ramp", "track", "loop", "noise", "slew"]
 TONE = 9.375e6
 SAMPLE_RATE = 40e6
 RECORDS = {"short": (64, 15, False), "long": (1024, 239, True)}
@@ -67,10 +67,8 @@ def block_runs(header, netlist, folder, temperature):
     track = model_fit.read_table(os.path.join(folder, "track.txt"), 3, min_rows=1000)
     tracking = model_fit.fit_tracking(track[:, 0], track[:, 1], track[:, 2], TONE)
 
-    hold = model_fit.read_figures(
-        logs["hold"],
-        ["loop_gain_db", "loop_ugf_hz", "cs_farad", "hold_noise_v", "buffer_noise_density"],
-    )
+    hold = model_fit.read_figures(logs["loop"], ["loop_gain_db", "loop_ugf_hz", "cs_farad"])
+    hold.update(model_fit.read_figures(logs["noise"], ["hold_noise_v", "buffer_noise_density"]))
     slew = model_fit.read_figures(logs["slew"], ["slew_v_per_s"])
     timing = model_fit.read_figures(logs["ramp"], ["precharge_lag_s", "hold_time_s"])
 

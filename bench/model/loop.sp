@@ -1,6 +1,5 @@
-arasha model hold: loop gain and output noise of the SHA in hold
-* KLU breaks .noise, so the whole deck keeps the sparse solver
-.option num_threads=1 sparse
+arasha model loop: loop gain of the SHA in hold and the sampling capacitor
+.option num_threads=1
 .include bench/hold.spice
 
 vdda vdda 0 {vdd}
@@ -17,11 +16,6 @@ vd2p bd2p ad2p 0
 vd2n bd2n ad2n 0
 id2p vssa ad2p dc 0 ac 1
 id2n vssa ad2n dc 0 ac -1
-
-* closed loop for noise, with channel 1 holding on its load
-xq aqp aqn bqp bqn vdda vssa vddd vssd holdloop
-vqp bqp aqp dc 0 ac 1
-vqn bqn aqn 0
 
 * sampling capacitor alone, for its value
 vcs cs vssa dc 0 ac 1
@@ -51,17 +45,5 @@ meas ac cs_farad find cs_f at=1e6
 echo "loop_gain_db = $&loop_gain_db"
 echo "loop_ugf_hz = $&loop_ugf_hz"
 echo "cs_farad = $&cs_farad"
-
-* output noise held on the channel load, and the buffers' noise
-noise v(xq.xenv.out1p, xq.xenv.out1n) vqp dec 20 1e3 1e11
-
-let hold_noise_v = noise2.onoise_total
-echo "hold_noise_v = $&hold_noise_v"
-
-noise v(xq.xenv.bufp, xq.xenv.bufn) vqp lin 1 10e6 10e6
-
-let buffer_noise_density = sqrt(noise3.onoise_spectrum)
-echo "buffer_noise_density = $&buffer_noise_density"
-
 .endc
 .end
