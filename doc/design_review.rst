@@ -66,8 +66,11 @@ and the bench or run that covers it. A bench named here is a deck under
        transistors by 3.9 dB.
      - serious
      - Gain, offset and cubic term of each channel come from a slow ramp
-       through the whole SHA.
-     - Model bench, not built yet (listed in ``signoff/pending``).
+       through the whole SHA, and the buffers' and S_in's delay terms from
+       a tracking run of the tone (``doc/model.rst``).
+     - ``model_sfdr`` and the goal ``model_sfdr_error_db`` at tt: the model
+       read 80.9 dB against the tone bench's 83.3 dB (``signoff sim`` on
+       commit 3577092), and the model fault moves both.
    * - DR8
      - A start-up bench with the clock running costs about 70 CPU minutes.
      - serious
@@ -80,8 +83,9 @@ and the bench or run that covers it. A bench named here is a deck under
        asserted. The plan named state 7 for it, but the state after 7 is 8,
        the first state of channel 2, so the idle state is 15, the last step
        of channel 2, where every phase is low too.
-     - ``phases`` bench at transistor level. The logic bench with the case
-       of en falling in each of the 16 states is not built yet (listed).
+     - ``phases`` bench at transistor level, and the ``logic`` bench, which
+       lets en fall in each of the 16 states and rise again and checks that
+       ph1 and ph3 come first (``doc/logic.rst``).
    * - SR1
      - A start-up circuit that leaves the reference dead, or starts it after
        15 us, reads the same at 1 us and at 10 us, so a bench that takes its
@@ -205,6 +209,23 @@ The rows below are its findings that this design answers so far.
        drift of the held sample on CL.
      - ``channel_release``, ``gap_output_range``, ``gap_node_floor`` and
        ``held_drift`` at every corner.
+   * - PR3
+     - Halving the buffer current moves the model's SFDR by a few dB, so a
+       fault of that size cannot pull it below the 57 dB row.
+     - serious
+     - ``tests/faults/model_sin_gate.patch`` wires S_in's gates to the plain
+       phase, in the switches schematic outside the drawn core.
+     - The ``[[fault]]`` on ``spec:model_sfdr``. On a patched copy the model
+       bench read 32.1 dB at tt and the tone bench (tone under the fault).
+   * - PR4
+     - A 64-point model record with kT/C noise puts its largest noise bin
+       near -76 dBc, above the transistors' HD3, so the 3 dB agreement would
+       fail for about one seed in three.
+     - serious
+     - The 64-point record runs with the noise off. The noise goes into the
+       1024-point record alone.
+     - ``model.sfdr_db`` against ``tone.sfdr_db`` at tt, and ``model.sndr_db``
+       from the 1024-point record (66.4 dB on commit 3577092).
    * - PR5
      - The CPU budget assumed 8 minutes a tone run and 3 a settle run, and
        left out the drawn core's runs and the fault stage.

@@ -1,0 +1,193 @@
+Real-number model
+=================
+
+``model/arasha_model.sv`` computes each held sample from the sampled input,
+channel by channel, in real numbers. Its parameters are fitted at each run to
+short transistor runs of the same netlists at the same corner, so the model
+follows the circuit rather than a hand-kept table. It carries the records that
+are too long for the transistors, such as the 1024-point record with noise.
+
+Equations
+---------
+
+A sample is taken as ph1 falls, on the channel whose switch is closed. With
+x the differential input and x' its slope at that instant, the held sample of
+channel k is
+
+.. code-block:: text
+
+   u    = x - (tau0 + tau2 x^2) x'                   tracking of buffers and S_in
+   y    = offset_k + gain_k u + cubic_k u^3          whole SHA, slow ramp
+   r    = gain_k x' lag                              precharge residue
+   e    = r settled for t_hold at tau_loop, slew-limited
+   held = y + e + sigma n,    n ~ N(0, 1), fixed seed
+
+where ``tau_loop = T0 / (1 + T0) / (2 pi f_u)`` is the closed-loop time
+constant of a loop with DC gain T0 and unity-gain frequency f_u. A residue
+larger than ``SR tau_loop`` first slews at SR and then settles
+exponentially. The noise term is off in the 64-point record.
+
+The phases come from ``rtl/arasha_phases.sv`` itself, clocked at 320 MHz in
+``model/arasha_model_tb.sv``, so the model sees the same state table as the
+transistors.
+
+Parameters
+----------
+
+``scripts/model_bench.py`` runs five decks of ``bench/model/`` through the
+corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` (the extracted core, the
+other blocks as schematics), fits the parameters with ``scripts/model_fit.py``
+and writes them to ``model_parameters.txt`` in the run's folder. The values
+below are from ``signoff sim signoff/arasha.toml model --corner tt`` on commit
+3577092.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - source
+     - tt
+   * - offset, gain and cubic term of channel 1
+     - ``ramp``: whole SHA with its phase generator, 6 levels from -0.55 V
+       to 0.55 V, each held for one period of each channel, after one warm-up
+       period each
+     - -0.105 mV, 0.95570, -1.260e-3 /V²
+   * - the same for channel 2
+     - ``ramp``
+     - -0.099 mV, 0.95568, -1.024e-3 /V²
+   * - tau0, tau2
+     - ``track``: buffers, switches, core and loads with ph1 and ph3 held
+       high, one period of the 9.375 MHz tone
+     - 408.2 ps, 0.8 ps/V²
+   * - precharge lag (S_top gate to S_pre gate at half supply)
+     - ``ramp``, third period
+     - 0.704 ns
+   * - hold time (S_fb gate rising to the channel gate falling)
+     - ``ramp``, third period
+     - 9.262 ns
+   * - loop unity-gain frequency, DC loop gain
+     - ``loop``: the differential return ratio of the loop bench's hold
+       configuration
+     - 149.75 MHz, 42.9 dB
+   * - slew rate, differential
+     - ``slew``: the core in open loop with Co and a channel load on each
+       output, inputs stepped by 0.4 V through 50 ohm
+     - 598 V/us
+   * - output noise, differential rms
+     - ``noise`` and ``loop``, see below
+     - 177.7 uV
+
+The ramp's six levels are fitted with an offset, a gain and a cubic term.
+Each level moves in mid-hold, while S_in is open, so every sample sees a
+settled input, and each channel's sample is read from its load mid-way
+through the other channel's period, as the tone bench reads it. The tracking
+run is fitted over the tone's period with a constant, a gain, third- and
+fifth-order terms and the two delay terms. Only tau0 and tau2 are kept, since
+the static terms of the whole SHA come from the ramp.
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the model's noise is an estimate from ``.noise``. It adds in
+power the noise frozen on Cs as S_top opens and the noise held on the channel
+load as the channel switch opens:
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - how
+     - tt (uV rms)
+   * - kT/C of both sampling capacitors
+     - 2kT/Cs, with Cs = 1.017 pF read from the kit's model in ``loop``
+     - 90.2
+   * - buffers' noise on Cs
+     - differential density at the buffer outputs at 10 MHz from ``.noise``
+       (2.62 nV/rtHz), over the tracking bandwidth 1/(4 tau0)
+     - 64.8
+   * - sampled on Cs, at the output
+     - the two above in power, times the gain
+     - 106
+   * - held on the channel load
+     - ``.noise`` of the hold configuration, differential output of channel 1
+       integrated from 1 kHz to 100 GHz
+     - 142.6
+   * - total
+     -
+     - 177.7
+
+The noise deck runs with the sparse solver, because KLU breaks ``.noise``,
+and with a 1e12 ohm shunt on every node, without which its operating points
+fall back to a transient one. The opamp's noise in the sampling phase is left
+out, since the equalizer M10 shorts its outputs then.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+   * - model SFDR, 64 points of bin 15, noise off (dB)
+     - at least 57
+     - 80.9
+   * - model HD3 (dBc)
+     -
+     - -80.9
+   * - transistors' SFDR, tone bench, extracted core (dB)
+     - at least 60
+     - 83.3
+   * - model against transistors (dB)
+     - at most 3
+     - 2.4
+   * - model SNDR, 1024 points of bin 239, noise on (dB)
+     - at least 58 (stretch)
+     - 66.4
+
+The model's figures are from the run named above and the transistors' from
+the clean-clone run on commit 233d7a1 in the README. Both spectra are limited
+by HD3. The model takes its cubic term from the static ramp, and its HD3 is
+2.4 dB above the tone bench's. The tracking run's delay terms add no
+measurable HD3 (tau2 alone gives -110 dBc). Its in-phase third-order terms
+changed by 3 dB between a run in which the tone starts at the operating point
+and one in which it starts after a staircase, because the tracking run holds
+the bootstraps on without refresh, so no in-phase dynamic term is taken from
+it.
+
+The 64-point record is compared with its noise off, because the transient
+is noiseless and a noisy 64-point record would put its largest noise bin near
+-76 dBc, above the transistors' HD3.
+
+Corners
+-------
+
+``make model-long CORNER=... TEMP=... VDD=...`` runs the same bench at any
+corner of the configuration, or at a process with a temperature and supply,
+and prints the SNDR of the 1024-point record with the noise estimate. An
+unknown corner stops before the build. Each row below is one such run on
+commit 3577092.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - SFDR (dB)
+     - SNDR (dB)
+     - noise (uV rms)
+   * - tt, 27 C, 1.80 V
+     - 80.9
+     - 66.4
+     - 177.7
+
+Planted fault
+-------------
+
+``tests/faults/model_sin_gate.patch`` wires the gates of S_in to the plain
+phase ``on1`` instead of their bootstrap outputs. With a gate at vddd, S_in
+nearly turns off at the top of the input range. On a patched copy, the model
+bench at tt read 32.1 dB of SFDR, with tau2 at 4.66 ns/V² and the ramp's
+cubic term at -0.29 /V² (channel 1), and the tone bench read (tone under the
+fault).

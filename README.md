@@ -166,6 +166,13 @@ in `build/extracted/arasha_core.merged.spice` (which the benches of
     make layout extract
     make layout-png
 
+The real-number model at a corner (the same corner names as `make bench`),
+fitted to block runs of the SHA at that corner, with the SFDR of its 64-point
+record and the SNDR of its 1024-point record with the noise estimate (about 6
+minutes, `doc/model.rst`):
+
+    make model-long CORNER=ss TEMP=85 VDD=1.71
+
 The phase generator placed and routed by the OpenROAD flow, in `build/flow`
 (about 3 minutes on one core), with its slack and routing violations:
 
@@ -208,13 +215,13 @@ reasons in `signoff/pending`.
 | ngspice 45 | every bench |
 | xschem | netlists of the leaf cells |
 | Yosys | synthesis of the phase generator onto sky130_fd_sc_hd |
-| Icarus Verilog | the logic bench of the phase generator's RTL |
+| Icarus Verilog | the logic bench of the phase generator's RTL, and the real-number model |
 | OpenROAD and its flow scripts (`$FLOW_HOME`) | layout of the phase generator on sky130hd |
 | Magic | the drawn core, from the kit's device generators; extraction and DRC under signoff |
 | Netgen | LVS of the drawn core, run by signoff |
 | KLayout (Python module) | DRC under signoff, and the picture of the layout |
 | SKY130 (sky130A) under `$PDK_ROOT` | device models and standard cells |
-| Python 3 with numpy and pytest | FFT, netlist conversion, the finger merge of the extracted core, unit tests |
+| Python 3 with numpy and pytest | FFT, netlist conversion, the finger merge of the extracted core, the model's fit, unit tests |
 | matplotlib | the datasheet's plots (`make plots`), outside CI |
 
 `.ci/run` installs the Python packages, and Icarus Verilog from apt where it
