@@ -521,12 +521,14 @@ total area.
 Noise
 -----
 
-ngspice has no periodic steady-state or periodic noise analysis, so the noise
-of the switched circuit cannot be simulated in one run. The figure is an
-estimate that adds the kT/C noise sampled on Cs and on the channel load to the
-opamp's noise in hold, taken from a ``.noise`` analysis of the hold
-configuration. The real-number model draws its noise from the same estimate
-with a fixed seed.
+ngspice has no periodic steady-state or periodic noise analysis, and its
+devices are silent in a transient, so the noise of the switched circuit is an
+estimate from ``.noise``. The model bench adds in power the noise frozen on
+Cs as S_top opens (kT/C of both sampling capacitors, and the buffers' white
+noise from ``.noise`` over the tracking bandwidth) and the noise held on the
+channel load as the channel switch opens (``.noise`` of the hold
+configuration, integrated). ``doc/model.rst`` gives each term. The
+real-number model draws its noise from this estimate with a fixed seed.
 
 .. list-table::
    :header-rows: 1
@@ -534,9 +536,22 @@ with a fixed seed.
    * - figure
      - design target
      - estimate at tt
+   * - sampled on Cs, at the output, differential (uV rms)
+     -
+     - 106
+   * - held on the channel load, differential (uV rms)
+     -
+     - 142.6
    * - output noise, differential (uV rms)
      - 160
-     - (from the final run)
+     - 177.7
+   * - SNR for a 1.0 Vpp differential output (dB)
+     - about 67
+     - 66.4
+
+The estimate comes from ``signoff sim signoff/arasha.toml model --corner tt``
+on commit 3577092. The SNR is that of the estimate alone, 20 log of the
+output's rms (0.372 V) over the noise.
 
 Crossings
 ---------
