@@ -1,8 +1,8 @@
 arasha model noise: output noise of the SHA in hold and of its buffers
 * KLU breaks .noise, so the deck keeps the sparse solver. the operating points
 * of the noise runs fail to converge without a path from every node to ground,
-* so rshunt adds 1e12 ohm
-.option num_threads=1 sparse rshunt=1e12
+* so rshunt adds 1e11 ohm, whose corner lies below the noise sweep
+.option num_threads=1 sparse rshunt=1e11
 .include bench/hold.spice
 
 vdda vdda 0 {vdd}
