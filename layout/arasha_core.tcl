@@ -39,18 +39,18 @@ set devices {
     bias   MB3   pfet_01v8      1      0.15  1   1    vbuf    en      vdda
     bias   R2    res_high_po    0.35   17    1   1    ptail   -       vdda
     bias   MC1   pfet_01v8      13.72  0.35  2   1    vcmr    vcmr    ptail
-    bias   MC2   nfet_01v8      8      1     2   2    vcmr    vn      vssa
+    bias   MC2   nfet_01v8      16     1     4   4    vcmr    vsink   vssa
     bias   MC3   pfet_01v8      12     1     1   1    shift   vbp     vdda
     bias   MC4   nfet_01v8_lvt  4      0.5   1   1    shift   shift   vcmr
     bias   MC5   nfet_01v8_lvt  16     0.5   4   2    vdda    shift   vcmi
-    bias   MC6   nfet_01v8      16     1     4   4    vcmi    vn      vssa
+    bias   MC6   nfet_01v8      32     1     8   8    vcmi    vsink   vssa
     bias   MC7   nfet_01v8      0.42   0.15  1   1    shift   enb     vssa
     bias   MC8   nfet_01v8      1      0.15  1   1    vcmi    enb     vssa
     bias   C1    cap_mim_m3_1   22.3   22.3  4   4    vcmi    -       vssa
     bias   R3    res_high_po    0.35   17    1   1    ptail2  -       vdda
     bias   R4    res_high_po    0.35   7     1   1    pdrain  -       ptail2
     bias   MQ1   pfet_01v8_lvt  18.28  0.5   2   1    vcasp   vcasp   pdrain
-    bias   MQ2   nfet_01v8      4      1     1   1    vcasp   vn      vssa
+    bias   MQ2   nfet_01v8      8      1     2   2    vcasp   vsink   vssa
     bias   MQ3   pfet_01v8      1      0.15  1   1    vcasp   en      vdda
     bias   MN1   pfet_01v8      12     1     1   1    vcasn   vbp     vdda
     bias   MN2   nfet_01v8_lvt  6.86   0.5   1   1    vcasn   vcasn   nload
@@ -61,6 +61,9 @@ set devices {
     bias   R6    res_high_po    0.35   1     1   1    oload   -       vssa
     bias   MO3   nfet_01v8      1      0.15  1   1    vcmo    enb     vssa
     bias   C2    cap_mim_m3_1   22.3   22.3  2   2    vcmo    -       vssa
+    bias   MR1   pfet_01v8      12     1     1   1    vsink   vbp     vdda
+    bias   MR2   nfet_01v8      8      1     2   2    vsink   vsink   vssa
+    bias   MR3   nfet_01v8      1      0.15  1   1    vsink   enb     vssa
 }
 
 # nets that join blocks, on the bus under them, bottom first
@@ -555,12 +558,13 @@ set x [expr {$right + $block_gap}]
 
 set bias [list \
     n [list {R1 R2 R3 R4 R5 R6}] \
-    n [list [dummies [centroid bias {M1 M2 MB2 MC2 MC6 MQ2}]]] \
+    n [list [dummies [centroid bias {M1 M2 MB2}]]] \
+    n [list [dummies [centroid bias {MR2 MC2 MC6 MQ2}]]] \
     n [list [dummies [list MC4 MN2 {*}[array_of bias MO2] {*}[array_of bias MC5]]]] \
-    n [list {MS2 MS3 MI2 MP2 MS4 MC7 MC8 MN3 MO3}] \
+    n [list {MS2 MS3 MI2 MP2 MS4 MC7 MC8 MN3 MO3 MR3}] \
     p [list {MI1 MP1 MB3 MQ3 MS1}] \
     p [list [dummies {MC1 MQ1}]] \
-    p [list [dummies [centroid bias {M3 M4 MB1 MN1 MC3 MO1}]]]]
+    p [list [dummies [centroid bias {M3 M4 MB1 MN1 MC3 MO1 MR1}]]]]
 lassign [draw_block bias $bias $x $y0 $bus_lines] right top columns(bias)
 set x [expr {$right + $block_gap}]
 

@@ -125,12 +125,12 @@ C {devices/lab_pin.sym} 180 1200 0 0 {name=l68 lab=vcmr}
 C {devices/lab_pin.sym} 220 1230 0 0 {name=l69 lab=vcmr}
 C {devices/lab_pin.sym} 220 1200 0 0 {name=l70 lab=vdda}
 T {pair type and density at 25 uA, body on vdda as in the opamp} 180 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MC2 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MC2 L=1 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l71 lab=vcmr}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l72 lab=vn}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l72 lab=vsink}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l73 lab=vssa}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l74 lab=vssa}
-T {sinks both 25 uA branches} 380 1250 0 0 0.2 0.2 {}
+T {sinks both 25 uA branches, 2x MR2} 380 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MC3 L=1 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1170 0 0 {name=l75 lab=vdda}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l76 lab=vbp}
@@ -149,12 +149,12 @@ C {devices/lab_pin.sym} 980 1200 0 0 {name=l84 lab=shift}
 C {devices/lab_pin.sym} 1020 1230 0 0 {name=l85 lab=vcmi}
 C {devices/lab_pin.sym} 1020 1200 0 0 {name=l86 lab=vssa}
 T {4x MC4 at 4x its current, under 1 kohm out for the top-plate kicks} 980 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MC6 L=1 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MC6 L=1 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l87 lab=vcmi}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l88 lab=vn}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l88 lab=vsink}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l89 lab=vssa}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l90 lab=vssa}
-T {4x M1} 1180 1250 0 0 0.2 0.2 {}
+T {4x MR2} 1180 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=MC7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1170 0 0 {name=l91 lab=shift}
 C {devices/lab_pin.sym} 1380 1200 0 0 {name=l92 lab=enb}
@@ -188,12 +188,12 @@ C {devices/lab_pin.sym} 380 1500 0 0 {name=l108 lab=vcasp}
 C {devices/lab_pin.sym} 420 1530 0 0 {name=l109 lab=vcasp}
 C {devices/lab_pin.sym} 420 1500 0 0 {name=l110 lab=vdda}
 T {cascode density at 25 uA} 380 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=MQ2 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=MQ2 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1470 0 0 {name=l111 lab=vcasp}
-C {devices/lab_pin.sym} 580 1500 0 0 {name=l112 lab=vn}
+C {devices/lab_pin.sym} 580 1500 0 0 {name=l112 lab=vsink}
 C {devices/lab_pin.sym} 620 1530 0 0 {name=l113 lab=vssa}
 C {devices/lab_pin.sym} 620 1500 0 0 {name=l114 lab=vssa}
-T {copy of M1} 580 1550 0 0 0.2 0.2 {}
+T {copy of MR2} 580 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MQ3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1470 0 0 {name=l115 lab=vdda}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l116 lab=en}
@@ -250,3 +250,22 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2100 0 0 {name=C2 model=cap_mim_m3_1 W=22.
 C {devices/lab_pin.sym} 800 2070 0 0 {name=l149 lab=vssa}
 C {devices/lab_pin.sym} 800 2130 0 0 {name=l150 lab=vcmo}
 T {2 pF decoupling, bottom plate on vcmo} 780 2150 0 0 0.2 0.2 {}
+
+T {replica sink mirror} -20 2300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MR1 L=1 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=l151 lab=vdda}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l152 lab=vbp}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=l153 lab=vsink}
+C {devices/lab_pin.sym} 20 2400 0 0 {name=l154 lab=vdda}
+T {one unit} -20 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2400 0 0 {name=MR2 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2370 0 0 {name=l155 lab=vsink}
+C {devices/lab_pin.sym} 180 2400 0 0 {name=l156 lab=vsink}
+C {devices/lab_pin.sym} 220 2430 0 0 {name=l157 lab=vssa}
+C {devices/lab_pin.sym} 220 2400 0 0 {name=l158 lab=vssa}
+T {2x M1 at the same current, so MC2, MQ2 and MC6 keep their vds above vdsat at 85 C with the resistors low} 180 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=MR3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2370 0 0 {name=l159 lab=vsink}
+C {devices/lab_pin.sym} 380 2400 0 0 {name=l160 lab=enb}
+C {devices/lab_pin.sym} 420 2430 0 0 {name=l161 lab=vssa}
+C {devices/lab_pin.sym} 420 2400 0 0 {name=l162 lab=vssa}
