@@ -122,7 +122,7 @@ at its density (nfet_01v8_lvt, W = 6.86 um, L = 0.5 um), stacked on R5
 Every drop on a res_high_po resistor scales with the saturation voltage of the
 devices, so each margin grows from cold to hot. R2, R4 and R5 are set so that
 the smallest margin of each device group, taken over the four corners at
--40 C and 85 C and at 1.71 V and 1.89 V, is 0.07 V to 0.08 V (``headroom``
+-40 C and 85 C and at 1.71 V and 1.89 V, is about 0.08 V (``headroom``
 bench, table below).
 
 vcmo
@@ -134,12 +134,38 @@ with temperature while the drop of R6 rises, so ``vcmo`` stays between 0.60 V
 and 0.64 V at every corner. That is near the middle of the opamp output range,
 which is narrowest at ss and 85 C.
 
+Replica sinks
+~~~~~~~~~~~~~
+
+The sinks of the replicas, MC2 (50 uA), MQ2 (25 uA) and MC6 (100 uA), sit at
+``vcmr``, ``vcasp`` and ``vcmi``, 0.15 V to 0.6 V above ground. They have a
+mirror of their own rather than ``vn``. MR1, one more unit, feeds the diode
+MR2 (nfet_01v8, W = 8 um, L = 1 um, nf = 2), twice the width of M1 at the same
+current, and each sink has the density of MR2 (W = 16 um, 8 um and 32 um). At
+ss, 85 C and 1.71 V with the resistors and capacitors low, where the reference
+runs at 40 uA, this lowers their saturation voltage from 0.28 V to 0.21 V.
+On ``vn`` the three sinks went up to 0.057 V into triode there and carried
+14 % to 17 % less than their share, so the replica drops came out short and
+the opamp tail kept only 0.034 V above its saturation voltage.
+
+The density trades the tail against the PMOS cascode, because a sink that
+carries its full share also lowers ``vcasp``. At that crossing, a quarter of
+M1's density leaves the tail 0.091 V and the PMOS cascode 0.051 V, a third
+leaves the cascode 0.059 V, and half leaves 0.067 V and 0.072 V. Half is
+used. The sinks there are still slightly in triode (MC2 by 0.027 V). Their
+drains sit 0.15 V to 0.6 V below that of MR2, so the drop on R2 stays 11 % to
+17 % below that on R3 at 1.71 V at each of the four corners, and 20 % below at
+that crossing. MR1 costs one more unit. At tt the core's vdda current went
+from 0.804 mA to 0.831 mA (49 uW at 1.8 V), read from the operating point of
+a copy of the ``startup`` deck with a print added, on the merged extraction.
+
 Power-down
 ~~~~~~~~~~
 
 An inverter makes ``enb`` from ``en``. With ``en`` low, MP1, MB3 and MQ3 pull
-``vbp``, ``vbuf`` and ``vcasp`` to ``vdda``, and MP2, MN3, MC7, MC8 and MO3
-pull ``vn``, ``vcasn``, the follower gate, ``vcmi`` and ``vcmo`` to ``vssa``.
+``vbp``, ``vbuf`` and ``vcasp`` to ``vdda``, and MP2, MR3, MN3, MC7, MC8 and
+MO3 pull ``vn``, ``vsink``, ``vcasn``, the follower gate, ``vcmi`` and ``vcmo``
+to ``vssa``.
 MS1 is off and MS4 holds the start node low, so no start-up current flows
 while the block is disabled.
 
@@ -164,9 +190,10 @@ transient starts from the powered-down state. The bench reads the reference
 current, the six output levels, the opamp tail current and one buffer source
 current 1 us and 10 us after each event. ``enable_error_pct`` and
 ``ramp_error_pct`` are the worst relative errors at 1 us. Any value still more
-than 1 % away at 10 us stops the run with an error, so a dead or late
-reference fails both rows. ``enable_settle_ns`` and ``ramp_settle_ns`` give
-the time after which every quantity stays within 5 %.
+than 1 % away at 10 us misses ``enable_final_error_pct`` or
+``ramp_final_error_pct``, so a dead or late reference fails those rows.
+``enable_settle_ns`` and ``ramp_settle_ns`` give the time after which every
+quantity stays within 5 %.
 
 The start-up deck uses gear integration. With the trapezoidal rule the load
 currents ring by a few percent on a settled circuit, which reads as a false
@@ -175,9 +202,10 @@ start-up error.
 Results
 -------
 
-Schematic netlist. The levels come from the operating point of the ``loop``
-bench (hold configuration) and the start-up figures from the ``startup``
-bench, each from ``signoff sim signoff/arasha.toml BENCH --corner CORNER``.
+Schematic netlist on commit 293d2d4. The levels come from the operating point
+of the ``loop`` bench (hold configuration) and the start-up figures from the
+``startup`` bench, each from ``signoff sim signoff/arasha.toml BENCH --schematic
+--corner CORNER``.
 
 .. list-table::
    :header-rows: 1
@@ -193,20 +221,20 @@ bench, each from ``signoff sim signoff/arasha.toml BENCH --corner CORNER``.
      - 0.519
      - 0.579
    * - ``vcasp`` (V)
-     - 0.509
-     - 0.447
-     - 0.354
-     - 0.702
+     - 0.505
+     - 0.446
+     - 0.345
+     - 0.698
    * - ``vcasn`` (V)
      - 0.880
      - 0.845
      - 0.914
      - 0.837
    * - ``vcmi`` (V)
-     - 0.286
-     - 0.223
-     - 0.254
-     - 0.357
+     - 0.274
+     - 0.220
+     - 0.228
+     - 0.352
    * - ``vcmo`` (V)
      - 0.602
      - 0.636
@@ -220,28 +248,28 @@ bench, each from ``signoff sim signoff/arasha.toml BENCH --corner CORNER``.
    * - opamp tail current (uA)
      - 339
      - 231
-     - 336
+     - 337
      - 321
    * - S_top overdrive (V)
+     - 0.88
+     - 0.75
      - 0.86
-     - 0.74
-     - 0.83
      - 0.85
    * - ``enable_error_pct``
-     - 1.3e-10
-     - 0.020
-     - 6.7e-11
-     - 4.1e-11
+     - 3.1e-10
+     - 0.012
+     - 1.8e-10
+     - 2.2e-10
    * - ``ramp_error_pct``
-     - 1.1e-10
-     - 0.020
-     - 5.6e-11
-     - 5.7e-11
+     - 2.7e-10
+     - 0.012
+     - 1.2e-10
+     - 1.5e-10
    * - ``enable_settle_ns``
-     - 140
+     - 130
+     - 150
      - 160
-     - 170
-     - 120
+     - 110
    * - ``ramp_settle_ns``
      - 0
      - 0
@@ -251,14 +279,14 @@ bench, each from ``signoff sim signoff/arasha.toml BENCH --corner CORNER``.
 The S_top overdrive is vddd less ``vcmi`` less the threshold of S_top with its
 body effect. A ramp settling time of 0 means that every quantity was already
 within 5 % when the supply reached its final value. At ss_cold both start-up
-errors read 0.020 % from 1 us to 10 us, a fixed offset between the transient
+errors read 0.012 % from 1 us to 10 us, a fixed offset between the transient
 and the operating point rather than a slow start.
 
 The ``headroom`` bench reads |Vds| less |Vdsat| of the opamp's signal path and
 the CMFB pairs in hold, with the model's Vdsat. The smallest margin of each
 group over tt, ss and ff, each at -40 C and 85 C and at 1.71 V and 1.89 V
-(``signoff sim signoff/arasha.toml headroom --corner CORNER``, which runs the
-four conditions of the row):
+(``signoff sim signoff/arasha.toml headroom --corner tt,ss_cold,ss_hot,ff_cold``
+on commit 293d2d4, which runs the four conditions of the row at each corner):
 
 .. list-table::
    :header-rows: 1
@@ -267,13 +295,13 @@ four conditions of the row):
      - smallest margin (V)
      - where
    * - tail MT
-     - 0.076
+     - 0.084
      - ff, -40 C, 1.71 V
    * - input pair M1, M2
-     - 0.080
+     - 0.082
      - ss, -40 C, 1.89 V
    * - PMOS cascodes M3, M4
-     - 0.133
+     - 0.123
      - ff, 85 C, 1.71 V
    * - NMOS cascodes M5, M6
      - 0.161
@@ -282,22 +310,21 @@ four conditions of the row):
      - 0.080
      - ss, -40 C, 1.71 V
    * - CMFB pairs MA1 to MB2
-     - 0.153
+     - 0.152
      - ff, 85 C, 1.71 V
 
-Note that the replica sinks MC2, MQ2 and MC6 (unit nfet_01v8 fingers) sit at
-``vcmr``, ``vcasp`` and ``vcmi``, 0.22 V to 0.45 V above ground. At 85 C
-their margin falls to 0.01 V to 0.03 V at ss_hot and MC2 enters triode at ff,
-85 C and 1.71 V (-0.01 V), so the drop on R2 runs 10 % to 20 % below that on
-R3. The headroom rows still hold there. With the passives at their low corner
-and 85 C and 1.71 V, the same error leaves the PMOS cascode -0.007 V (fs) and
-the tail 0.034 V (ss), from a scratch configuration of those crossings.
+With the resistors and capacitors low, the smallest margin at ss is 0.066 V,
+on the tail at -40 C and 1.71 V (``doc/crossings.rst``). At fs, 85 C and
+1.71 V with the passives low, a crossing outside that list, the PMOS cascode
+reads -0.021 V in a scratch configuration (``signoff/pending``).
 
 Planted fault
 -------------
 
 ``tests/faults/bias_startup.patch`` moves the gate of MS1 from ``enb`` to
 ``en``. MS1 is then off whenever the block is enabled and the reference stays
-in its zero-current state. The start-up bench stops with an error at all four
-corners, because the enable copy is still more than 200 % away from its
-operating point 10 us after ``en`` rises.
+in its zero-current state. In a run at tt on commit 293d2d4, with the patch
+applied to a copy and the core redrawn and extracted, the enable copy was still
+260 % away from its operating point 10 us after ``en`` rises, so
+``bias_enable`` and ``bias_enable_final`` missed. The ramp copy started and met
+its rows. The other corners were not run with the patch.

@@ -77,7 +77,7 @@ extracted core, except the headroom bench, which reads the schematic cells.
    * - ff_hot
      - 82.5
      - 71.9
-     - 0.076
+     - 0.084
      - 0.639
      - 0.938
      - 485
@@ -85,7 +85,7 @@ extracted core, except the headroom bench, which reads the schematic cells.
    * - ss_cold_plow
      - 84.5
      - 69.5
-     - 0.054
+     - 0.066
      - 0.341
      - 0.956
      - 500
@@ -93,7 +93,7 @@ extracted core, except the headroom bench, which reads the schematic cells.
    * - ss_hot_plow
      - 83.8
      - 69.7
-     - 0.034
+     - 0.066
      - 0.457
      - 0.948
      - 667
@@ -117,7 +117,7 @@ extracted core, except the headroom bench, which reads the schematic cells.
    * - sf_cold
      - 85.0
      - 71.1
-     - 0.059
+     - 0.067
      - 0.320
      - 0.958
      - 412
@@ -125,7 +125,7 @@ extracted core, except the headroom bench, which reads the schematic cells.
    * - sf_hot
      - 84.2
      - 71.3
-     - 0.059
+     - 0.067
      - 0.462
      - 0.952
      - 541
@@ -148,22 +148,28 @@ extracted core, except the headroom bench, which reads the schematic cells.
      - 1.81
 
 The headroom column is the worst of the four temperature and supply ends at
-that crossing, so ss_cold_plow and ss_hot_plow share their worst run (85 C,
-1.71 V). At every crossing the switch on-resistances stay under half their
-rows (at most 69 ohm for S_in and 143 ohm for the channel switches), the
-phase generator makes no error at transistor level, and the bias settles to
-below 1.3e-8 % after enable and after the supply ramp.
+that crossing, so ss_cold_plow and ss_hot_plow share their worst run (-40 C,
+1.71 V, the tail), and so do each pair of sf, fs and ff_phigh crossings. It
+comes from a later run, on commit 293d2d4, with the replica sinks on their own
+mirror (``signoff sim bench/crossings.toml headroom --corner`` with the nine
+crossings, ``-j 2``). The other columns come from the earlier circuit, whose
+bias sinks used ``vn``, and were not run again. At every crossing the switch
+on-resistances stay under half their rows (at most 69 ohm for S_in and
+143 ohm for the channel switches), the phase generator makes no error at
+transistor level, and the bias settles to below 1.3e-8 % after enable and
+after the supply ramp.
 
 Misses and gaps
 ---------------
 
-- Headroom at ss, 85 C, 1.71 V with the passives low: the opamp tail keeps
-  0.034 V above its Vdsat, against the 0.05 V of the ``headroom`` row. The
-  tail stays saturated. The bias replica sinks (MC2, MQ2, MC6) sit close to
-  their own Vdsat there, so the replica drops come out short. A scratch run
-  during the core redesign, whose configuration was not kept, read -0.007 V
-  on the PMOS cascode at fs, 85 C, 1.71 V with the passives low, a crossing
-  that this list does not hold. Both stand in ``signoff/pending``.
+- Headroom at fs, 85 C, 1.71 V with the passives low, a crossing that this
+  list does not hold: the PMOS cascode M3, M4 reads -0.021 V against the
+  0.05 V of the ``headroom`` row, from a scratch configuration on commit
+  293d2d4 (``crossing_headroom_fs_plow`` in ``signoff/pending``). It read
+  -0.007 V before the replica sinks got their own mirror. The sinks now carry
+  their share there, which lowers ``vcasp``. The input pair keeps 0.21 V at
+  the same point but only 0.082 V at ss, -40 C and 1.89 V, so room taken
+  from its drop (R4) must be checked there. No mend was tried yet.
 - The ``settle`` bench gave no value at any crossing in that run. Each run
   passed the 20-minute time-out of that configuration while the machine ran
   the whole sign-off beside it. It was run again on its own (below).
@@ -173,6 +179,47 @@ Misses and gaps
   picoseconds, as at the ff_cold sign-off corner, and at the 1.71 V crossings
   they reach up to 1.81 V, about 0.1 V above that supply (``switch_stress``
   in ``signoff/pending``).
+
+The first run of these crossings found the opamp tail at ss, 85 C and 1.71 V
+with the passives low (ss_hot_plow) only 0.034 V above its Vdsat, against
+the 0.05 V row, because the bias replica sinks MC2, MQ2 and MC6 were up to
+0.057 V into triode there and the replica drops came out short. The sinks
+now have a mirror of their own at half the density of M1 (``doc/bias.rst``,
+commit 293d2d4). One attempt was made, with its density taken from three
+scratch netlists of the same mirror run through the same bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sink density
+     - ss_hot_plow, ss_cold_plow (V)
+     - worst at those crossings
+     - four sign-off corners (V)
+   * - as M1, on ``vn`` (before)
+     - 0.034
+     - tail, 85 C, 1.71 V
+     - 0.076
+   * - a quarter of M1, scratch netlist
+     - 0.051
+     - PMOS cascode, 85 C, 1.71 V
+     - 0.080
+   * - a third of M1, scratch netlist
+     - 0.059
+     - PMOS cascode, 85 C, 1.71 V
+     - 0.080
+   * - half of M1, kept (commit 293d2d4)
+     - 0.066
+     - tail, -40 C, 1.71 V
+     - 0.080
+
+The kept figures come from ``signoff sim bench/crossings.toml headroom
+--corner ss_hot_plow,ss_cold_plow,ff_hot`` and ``signoff sim
+signoff/arasha.toml headroom --corner tt,ss_cold,ss_hot,ff_cold``, both on
+commit 293d2d4. At the four corners the worst is now the NMOS load (ss,
+-40 C, 1.71 V) and the tail rose from 0.076 V to 0.084 V. The same two
+commands on commit 5865be5, before the change, gave 0.034 V and 0.076 V. In the same
+scratch configuration as the fs crossing above, sf at 1.71 V with the
+passives low rose from 0.036 V to 0.054 V and tt from 0.067 V to 0.077 V.
 
 An earlier run of the same crossings, on the first circuit, found the buffer's
 current source at 0.289 V at sf_cold against the 0.3 V row, which the wider

@@ -559,19 +559,19 @@ extracted core, and the headroom bench reads the schematic cells.
      - ff, 1.71 V, 85 C, low
      - 82.5
      - 71.9
-     - 0.076
+     - 0.084
      - 0.0007
    * - ss_cold_plow
      - ss, 1.71 V, -40 C, low
      - 84.5
      - 69.5
-     - 0.054
+     - 0.066
      - 0.0005
    * - ss_hot_plow
      - ss, 1.71 V, 85 C, low
      - 83.8
      - 69.7
-     - 0.034
+     - 0.066
      - 0.0003
    * - ff_cold_phigh
      - ff, 1.89 V, -40 C, high
@@ -589,13 +589,13 @@ extracted core, and the headroom bench reads the schematic cells.
      - sf, 1.71 V, -40 C, typical
      - 85.0
      - 71.1
-     - 0.059
+     - 0.067
      - 0.0014
    * - sf_hot
      - sf, 1.71 V, 85 C, typical
      - 84.2
      - 71.3
-     - 0.059
+     - 0.067
      - 0.0013
    * - fs_cold
      - fs, 1.71 V, -40 C, typical
@@ -611,11 +611,12 @@ extracted core, and the headroom bench reads the schematic cells.
      - 0.0016
 
 The channel offset, worst of 16 mismatch samples, is 0.42 mV at ss_cold and
-0.31 mV at ff_cold. Every crossing meets its rows except the headroom at
-ss_hot_plow, where the opamp tail keeps 0.034 V above its Vdsat against the
-0.05 V of the row and stays saturated. At the 1.71 V crossings some bootstrap
-devices see up to 1.81 V for tens of picoseconds at switch edges, and up to
-1.94 V at ff_cold_phigh. Both stand in ``signoff/pending``.
+0.31 mV at ff_cold. Every crossing meets its rows. The headroom column comes
+from a later run than the rest, after the bias replica sinks got a mirror of
+their own, which raised ss_hot_plow from 0.034 V to 0.066 V. At the 1.71 V
+crossings some bootstrap devices see up to 1.81 V for tens of picoseconds at
+switch edges, and up to 1.94 V at ff_cold_phigh (``switch_stress`` in
+``signoff/pending``).
 
 Changes from the 2.5 V original
 -------------------------------

@@ -278,3 +278,17 @@ device's parallel fingers merged into one instance with ``m`` and ``mult``
 the loop bench reads the same margins from both netlists. The whole
 clean-clone run then took 36.6 minutes; the rest of the gap to 30 is in
 ``signoff/pending`` (``ci_time``).
+
+Replica sinks in triode with the passives low
+---------------------------------------------
+
+In the first run of ``make crossings`` the ``headroom`` bench read 0.034 V on
+the opamp tail at ss, 85 C and 1.71 V with the resistors and capacitors low,
+against the 0.05 V row. The reference runs at 40 uA there, and the replica
+sinks MC2, MQ2 and MC6, unit fingers on ``vn`` at 0.2 V to 0.25 V, were up to
+0.057 V into triode. They sank 14 % to 17 % less than their share, so the
+drops on R2 and R3 came out short and ``vcmi`` sat too high for the tail. The
+sinks now have a mirror of their own (MR1, MR2) at half the density of M1,
+which gives 0.066 V at that crossing and 0.080 V over the four corners
+(``doc/bias.rst``). A quarter of M1's density left the PMOS cascode only
+0.051 V there, because a full sink current on MQ2 also lowers ``vcasp``.

@@ -11,7 +11,7 @@ writes the flat extracted netlist to ``build/extracted/arasha_core.spice``
 ``signoff/arasha_core.toml`` simulate that netlist as it is.
 
 Magic extracts each finger of a drawn array as a transistor of its own, so that
-netlist holds 225 transistors where the three schematics hold 50, and a
+netlist holds 238 transistors where the three schematics hold 53, and a
 whole-SHA transient cost about 1.45 times as much as on the schematic core
 (a 200 ns slice of the tone bench at tt, 229 s against 158 s, both runs side by
 side on a loaded machine). ``make extract`` therefore also writes
@@ -21,7 +21,7 @@ key). It is the same netlist with the parallel fingers of each device (same
 model, W, L, gate, bulk and pair of diffusion nets) written as one instance with
 ``m`` and ``mult`` equal to the number of fingers, each net's drain and source
 area and perimeter summed and shared out again, and the dummies whose four
-terminals are one net left out, which leaves 50 transistors. Every capacitor
+terminals are one net left out, which leaves 53 transistors. Every capacitor
 is kept. ``mult`` makes the
 kit's mismatch scale with the merged area, as for separate fingers. The loop
 bench at tt reads the same figures from both netlists (phase margin 83.9614 deg,
@@ -80,9 +80,11 @@ so they follow the table.
      - five two-finger cells in a line, dummies at both ends
    * - CMFB pairs MA1, MA2 and MB1, MB2; tails MTA, MTB; diodes MDA, MDB
      - interdigitated pair by pair, dummies at both ends
-   * - bias PMOS mirror on ``vbp`` and ``vbuf`` (M3, M4, MB1, MN1, MC3, MO1)
+   * - bias PMOS mirror on ``vbp`` and ``vbuf`` (M3, M4, MB1, MN1, MC3, MO1, MR1)
      - one array, halves mirrored about its centre, dummies at both ends
-   * - bias NMOS mirror on ``vn`` (M1, M2, MB2, MC2, MC6, MQ2)
+   * - bias NMOS mirror on ``vn`` (M1, M2, MB2)
+     - one array, halves mirrored about its centre, dummies at both ends
+   * - bias replica sink mirror on ``vsink`` (MR2, MC2, MC6, MQ2)
      - one array, halves mirrored about its centre, dummies at both ends
    * - resistors R1 to R6
      - one line of straight res_high_po segments, joined in metal
@@ -146,10 +148,11 @@ of the deck, because signoff rewrites the name only there.
 Results
 -------
 
-Figures of ``signoff run signoff/arasha_core.toml`` in the clean-clone
-``.ci/run`` of the resized core (350 uA tail), which ended in SIGNOFF PASS.
-The per-net wiring figures come from ``make extract`` on the first drawing,
-before the opamp and CMFB devices were resized, and were not taken again.
+Figures of ``signoff run signoff/arasha_core.toml`` after ``make layout
+extract`` on commit 293d2d4, with the replica sinks on their own mirror, which
+ended in SIGNOFF PASS. The per-net wiring figures come from ``make extract`` on
+the first drawing, before the opamp and CMFB devices were resized, and were not
+taken again.
 
 .. list-table::
    :header-rows: 1
@@ -161,9 +164,9 @@ before the opamp and CMFB devices were resized, and were not taken again.
    * - LVS
      - match
    * - area
-     - 29663 um²
+     - 31390 um²
    * - extracted wiring capacitance, all nets
-     - 1720 fF
+     - 1790 fF
    * - ``outp``, ``outn``
      - 29.4 fF, 34.3 fF
    * - ``inp``, ``inn``
@@ -173,9 +176,9 @@ before the opamp and CMFB devices were resized, and were not taken again.
    * - ``xopamp/d1``, ``xopamp/d2``
      - 45.8 fF, 42.7 fF
    * - bias error 1 us after enable, worst of the four corners
-     - 1.1e-8 %
+     - 1.2e-8 %
    * - bias error 1 us after a 10 us supply ramp, worst of the four corners
-     - 8.5e-9 %
+     - 1.3e-8 %
 
 The wiring capacitances are each net's total extracted capacitance to every
 other net, and include the coupling between the source and drain stripes of
