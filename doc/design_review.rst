@@ -216,7 +216,7 @@ The rows below are its findings that this design answers so far.
      - ``tests/faults/model_sin_gate.patch`` wires S_in's gates to the plain
        phase, in the switches schematic outside the drawn core.
      - The ``[[fault]]`` on ``spec:model_sfdr``. On a patched copy the model
-       bench read 32.1 dB at tt and the tone bench (tone under the fault).
+       bench read 32.1 dB at tt and the tone bench 29.3 dB (``doc/model.rst``).
    * - PR4
      - A 64-point model record with kT/C noise puts its largest noise bin
        near -76 dBc, above the transistors' HD3, so the 3 dB agreement would

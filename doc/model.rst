@@ -167,20 +167,47 @@ Corners
 ``make model-long CORNER=... TEMP=... VDD=...`` runs the same bench at any
 corner of the configuration, or at a process with a temperature and supply,
 and prints the SNDR of the 1024-point record with the noise estimate. An
-unknown corner stops before the build. Each row below is one such run on
-commit 3577092.
+unknown corner stops before the build. Each row below is one such run, at the
+corner's own temperature and supply. The transistors' SFDR is the tone
+bench's on commit 233d7a1 (README).
 
 .. list-table::
    :header-rows: 1
 
    * - run
-     - SFDR (dB)
+     - commit
+     - model SFDR (dB)
+     - transistors' SFDR (dB)
      - SNDR (dB)
      - noise (uV rms)
    * - tt, 27 C, 1.80 V
+     - 3577092
      - 80.9
+     - 83.3
      - 66.4
      - 177.7
+   * - ss_cold, -40 C, 1.71 V
+     - 737350f
+     - 71.9
+     - 73.4
+     - 66.7
+     - 143.7
+   * - ss_hot, 85 C, 1.71 V
+     - 737350f
+     - 72.9
+     - 73.7
+     - 65.3
+     - 184.4
+   * - ff_cold, -40 C, 1.89 V
+     - 3577092
+     - 90.2
+     - 101.2
+     - 67.3
+     - 162.9
+
+At ss the model is within 1.5 dB of the transistors. At ff_cold both are far
+above the limit, and the model's HD3 (-93.0 dBc) is the static ramp's cubic
+term, which at that level is set by a few microvolts in each held sample.
 
 Planted fault
 -------------
@@ -189,5 +216,7 @@ Planted fault
 phase ``on1`` instead of their bootstrap outputs. With a gate at vddd, S_in
 nearly turns off at the top of the input range. On a patched copy, the model
 bench at tt read 32.1 dB of SFDR, with tau2 at 4.66 ns/V² and the ramp's
-cubic term at -0.29 /V² (channel 1), and the tone bench read (tone under the
-fault).
+cubic term at -0.29 /V² (channel 1), and the tone bench read 29.3 dB, both
+far below the 57 dB and 60 dB rows. The runs were ``signoff sim`` of the
+``model`` and ``tone`` benches at tt on a clone of commit 3577092 with the
+patch applied and ``make`` run.
