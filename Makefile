@@ -87,7 +87,7 @@ model-long: corner all
 	  --out $(BUILD)/model-long/$(CORNER)_$(TEMP)_$(VDD)
 
 # crossings that the sign-off corners leave out, outside CI; a missed row is reported, then fails the target
-CROSSINGS := ff_hot,ss_cold_plow,ss_hot_plow,ff_cold_phigh,ff_hot_phigh,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSINGS := ff_hot,ss_cold_plow,ss_hot_plow,ff_cold_phigh,ff_hot_phigh,sf_cold,sf_hot,fs_cold,fs_hot,fs_hot_plow
 CROSSING_BENCHES := buffer switches timing phases startup loop headroom settle
 JOBS ?= 8
 
