@@ -6,8 +6,8 @@ set devices {
     opamp  MT    pfet_01v8      168    1     14  7    tail    vbp     vdda
     opamp  M1    pfet_01v8      96     0.35  12  4    d1      inp     tail
     opamp  M2    pfet_01v8      96     0.35  12  4    d2      inn     tail
-    opamp  M3    pfet_01v8_lvt  128    0.5   16  4    outn    vcasp   d1
-    opamp  M4    pfet_01v8_lvt  128    0.5   16  4    outp    vcasp   d2
+    opamp  M3    pfet_01v8_lvt  256    0.5   32  8    outn    vcasp   d1
+    opamp  M4    pfet_01v8_lvt  256    0.5   32  8    outp    vcasp   d2
     opamp  M5    nfet_01v8_lvt  48     0.5   8   4    outn    vcasn   s5
     opamp  M6    nfet_01v8_lvt  48     0.5   8   4    outp    vcasn   s6
     opamp  M7    nfet_01v8_lvt  24     0.35  8   4    s5      vcmfb   vssa
@@ -48,8 +48,8 @@ set devices {
     bias   MC8   nfet_01v8      1      0.15  1   1    vcmi    enb     vssa
     bias   C1    cap_mim_m3_1   22.3   22.3  4   4    vcmi    -       vssa
     bias   R3    res_high_po    0.35   17    1   1    ptail2  -       vdda
-    bias   R4    res_high_po    0.35   7     1   1    pdrain  -       ptail2
-    bias   MQ1   pfet_01v8_lvt  18.28  0.5   2   1    vcasp   vcasp   pdrain
+    bias   R4    res_high_po    0.35   5.6   1   1    pdrain  -       ptail2
+    bias   MQ1   pfet_01v8_lvt  36.56  0.5   4   1    vcasp   vcasp   pdrain
     bias   MQ2   nfet_01v8      8      1     2   2    vcasp   vsink   vssa
     bias   MQ3   pfet_01v8      1      0.15  1   1    vcasp   en      vdda
     bias   MN1   pfet_01v8      12     1     1   1    vcasn   vbp     vdda

@@ -177,12 +177,12 @@ C {devices/lab_pin.sym} 0 1470 0 0 {name=l101 lab=vdda}
 C {devices/lab_pin.sym} 0 1530 0 0 {name=l102 lab=ptail2}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l103 lab=vssa}
 T {copy of R2} -20 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=R4 W=0.35 L=7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=R4 W=0.35 L=5.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1470 0 0 {name=l104 lab=ptail2}
 C {devices/lab_pin.sym} 200 1530 0 0 {name=l105 lab=pdrain}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=l106 lab=vssa}
-T {pair vsd, vdsat + 0.09 V to 0.2 V} 180 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=MQ1 L=0.5 W=18.28 nf=2 mult=1 ad=2.6506 as=5.3012 pd=18.86 ps=37.72 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {pair vsd, vdsat + 0.06 V to 0.15 V; shortened from 7 um for the pmos cascode at fs and 85 C} 180 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=MQ1 L=0.5 W=36.56 nf=4 mult=1 ad=5.3012 as=7.9518 pd=37.72 ps=56.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 1470 0 0 {name=l107 lab=pdrain}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l108 lab=vcasp}
 C {devices/lab_pin.sym} 420 1530 0 0 {name=l109 lab=vcasp}

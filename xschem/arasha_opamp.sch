@@ -35,13 +35,13 @@ C {devices/lab_pin.sym} 380 -200 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l11 lab=d2}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l12 lab=vdda}
 T {pmos cascodes} 0 -70 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=0.5 W=128 nf=16 mult=1 ad=18.56 as=20.88 pd=132.64 ps=149.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {wide for a low vdsat at 175 uA; L=0.5 for gain} 60 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=0.5 W=256 nf=32 mult=1 ad=37.12 as=39.44 pd=265.28 ps=281.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {wide for a low vdsat at 175 uA, doubled for fs and 85 C at 1.71 V with the passives low; L=0.5 for gain} 60 -30 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l13 lab=d1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l14 lab=vcasp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l15 lab=outn}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l16 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M4 L=0.5 W=128 nf=16 mult=1 ad=18.56 as=20.88 pd=132.64 ps=149.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M4 L=0.5 W=256 nf=32 mult=1 ad=37.12 as=39.44 pd=265.28 ps=281.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l17 lab=d2}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l18 lab=vcasp}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l19 lab=outp}
