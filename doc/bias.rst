@@ -108,22 +108,32 @@ vddd, kept only 0.2 V of overdrive, and left no room to shorten the tail drop.
 vcasp and vcasn
 ~~~~~~~~~~~~~~~
 
-R3 is a copy of R2 and must change with it. R4 (7 um) adds the source-drain
+R3 is a copy of R2 and must change with it. R4 (5.6 um) adds the source-drain
 voltage of the input pair. MQ1 is a diode-connected copy of the PMOS cascode at
-its density (pfet_01v8_lvt, W = 18.28 um, L = 0.5 um), so ``vcasp`` is one
-cascode gate-source voltage below the replica pair drain. The PMOS cascode
+its density (pfet_01v8_lvt, W = 36.56 um, L = 0.5 um, nf = 4), so ``vcasp`` is
+one cascode gate-source voltage below the replica pair drain. The PMOS cascode
 takes what is left of the supply above the output common mode, so its margin
-is smallest at 1.71 V.
+is smallest at 1.71 V and 85 C.
+
+The PMOS cascodes (W = 256 um, nf = 32) and MQ1 have twice their first width,
+and R4 was shortened from 7 um. At fs, 85 C and 1.71 V with the resistors and
+capacitors low the replica drops are at their largest and the output common
+mode is high, and the first sizes left the cascode below its Vdsat there. The
+wider cascode lowers its Vdsat and takes no margin from another device. The
+shorter R4 gives the cascode the rest and takes the same room from the input
+pair, whose margin is smallest at -40 C and 1.89 V. R4 was chosen so that the
+two margins come out about equal (``doc/crossings.rst``).
 
 For ``vcasn``, one unit feeds MN2, a diode-connected copy of the NMOS cascode
 at its density (nfet_01v8_lvt, W = 6.86 um, L = 0.5 um), stacked on R5
 (8.5 um). The drop of R5 is the drain-source voltage that the NMOS load keeps.
 
 Every drop on a res_high_po resistor scales with the saturation voltage of the
-devices, so each margin grows from cold to hot. R2, R4 and R5 are set so that
+devices, so each margin grows from cold to hot. R2 and R5 are set so that
 the smallest margin of each device group, taken over the four corners at
 -40 C and 85 C and at 1.71 V and 1.89 V, is about 0.08 V (``headroom``
-bench, table below).
+bench, table below). R4 is shorter, which leaves the input pair 0.061 V and
+gives the room to the PMOS cascode at fs with the passives low.
 
 vcmo
 ~~~~
@@ -280,13 +290,14 @@ The S_top overdrive is vddd less ``vcmi`` less the threshold of S_top with its
 body effect. A ramp settling time of 0 means that every quantity was already
 within 5 % when the supply reached its final value. At ss_cold both start-up
 errors read 0.012 % from 1 us to 10 us, a fixed offset between the transient
-and the operating point rather than a slow start.
+and the operating point rather than a slow start. ``vcasp`` has moved since,
+with the wider MQ1 and the shorter R4, and was not read again.
 
 The ``headroom`` bench reads |Vds| less |Vdsat| of the opamp's signal path and
 the CMFB pairs in hold, with the model's Vdsat. The smallest margin of each
 group over tt, ss and ff, each at -40 C and 85 C and at 1.71 V and 1.89 V
 (``signoff sim signoff/arasha.toml headroom --corner tt,ss_cold,ss_hot,ff_cold``
-on commit 293d2d4, which runs the four conditions of the row at each corner):
+on commit 80255e1, which runs the four conditions of the row at each corner):
 
 .. list-table::
    :header-rows: 1
@@ -295,13 +306,13 @@ on commit 293d2d4, which runs the four conditions of the row at each corner):
      - smallest margin (V)
      - where
    * - tail MT
-     - 0.084
+     - 0.083
      - ff, -40 C, 1.71 V
    * - input pair M1, M2
-     - 0.082
+     - 0.061
      - ss, -40 C, 1.89 V
    * - PMOS cascodes M3, M4
-     - 0.123
+     - 0.202
      - ff, 85 C, 1.71 V
    * - NMOS cascodes M5, M6
      - 0.161
@@ -314,17 +325,16 @@ on commit 293d2d4, which runs the four conditions of the row at each corner):
      - ff, 85 C, 1.71 V
 
 With the resistors and capacitors low, the smallest margin at ss is 0.066 V,
-on the tail at -40 C and 1.71 V (``doc/crossings.rst``). At fs, 85 C and
-1.71 V with the passives low, a crossing outside that list, the PMOS cascode
-reads -0.021 V in a scratch configuration (``signoff/pending``).
+on the tail at -40 C and 1.71 V, and at fs it is 0.064 V, on the PMOS cascode
+at 85 C and 1.71 V (``doc/crossings.rst``).
 
 Planted fault
 -------------
 
 ``tests/faults/bias_startup.patch`` moves the gate of MS1 from ``enb`` to
 ``en``. MS1 is then off whenever the block is enabled and the reference stays
-in its zero-current state. In a run at tt on commit 293d2d4, with the patch
+in its zero-current state. In a run at tt on commit 80255e1, with the patch
 applied to a copy and the core redrawn and extracted, the enable copy was still
-260 % away from its operating point 10 us after ``en`` rises, so
+227 % away from its operating point 10 us after ``en`` rises, so
 ``bias_enable`` and ``bias_enable_final`` missed. The ramp copy started and met
 its rows. The other corners were not run with the patch.

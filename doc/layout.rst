@@ -149,7 +149,7 @@ Results
 -------
 
 Figures of ``signoff run signoff/arasha_core.toml`` after ``make layout
-extract`` on commit 293d2d4, with the replica sinks on their own mirror, which
+extract`` on commit 80255e1, with the PMOS cascodes at W = 256 um, which
 ended in SIGNOFF PASS. The per-net wiring figures come from ``make extract`` on
 the first drawing, before the opamp and CMFB devices were resized, and were not
 taken again.
@@ -164,9 +164,9 @@ taken again.
    * - LVS
      - match
    * - area
-     - 31390 um²
+     - 37252 um²
    * - extracted wiring capacitance, all nets
-     - 1790 fF
+     - 1961 fF
    * - ``outp``, ``outn``
      - 29.4 fF, 34.3 fF
    * - ``inp``, ``inn``
@@ -176,9 +176,9 @@ taken again.
    * - ``xopamp/d1``, ``xopamp/d2``
      - 45.8 fF, 42.7 fF
    * - bias error 1 us after enable, worst of the four corners
-     - 1.2e-8 %
+     - 1.6e-8 %
    * - bias error 1 us after a 10 us supply ramp, worst of the four corners
-     - 1.3e-8 %
+     - 1.1e-8 %
 
 The wiring capacitances are each net's total extracted capacitance to every
 other net, and include the coupling between the source and drain stripes of
