@@ -29,18 +29,31 @@ end
 
 * signal path of the opamp and the cmfb pairs
 let headroom_min_v = 10
+let devices = 0
 set worst = none
+* a parameter that cannot be read keeps the last device's value, so each starts at -1
 foreach device xopamp.xmt.msky130_fd_pr__pfet_01v8 xopamp.xm1.msky130_fd_pr__pfet_01v8 xopamp.xm2.msky130_fd_pr__pfet_01v8 xopamp.xm3.msky130_fd_pr__pfet_01v8_lvt xopamp.xm4.msky130_fd_pr__pfet_01v8_lvt xopamp.xm5.msky130_fd_pr__nfet_01v8_lvt xopamp.xm6.msky130_fd_pr__nfet_01v8_lvt xopamp.xm7.msky130_fd_pr__nfet_01v8_lvt xopamp.xm8.msky130_fd_pr__nfet_01v8_lvt xcmfb.xma1.msky130_fd_pr__pfet_01v8_lvt xcmfb.xma2.msky130_fd_pr__pfet_01v8_lvt xcmfb.xmb1.msky130_fd_pr__pfet_01v8_lvt xcmfb.xmb2.msky130_fd_pr__pfet_01v8_lvt
+  let vds = -1
+  let vdsat = -1
   let vds = abs(@m.{$device}[vds])
   let vdsat = abs(@m.{$device}[vdsat])
-  let margin = vds - vdsat
-  echo "$device: vds $&vds V, vdsat $&vdsat V, margin $&margin V"
-  if margin < headroom_min_v
-    let headroom_min_v = margin
-    set worst = $device
+  if (vds < 0) | (vdsat < 0)
+    echo "$device: not found"
+  else
+    let devices = devices + 1
+    let margin = vds - vdsat
+    echo "$device: vds $&vds V, vdsat $&vdsat V, margin $&margin V"
+    if margin < headroom_min_v
+      let headroom_min_v = margin
+      set worst = $device
+    end
   end
 end
-echo "smallest margin at $worst"
-echo "headroom_min_v = $&headroom_min_v"
+if devices = 13
+  echo "smallest margin at $worst"
+  echo "headroom_min_v = $&headroom_min_v"
+else
+  echo "found $&devices of 13 devices: no figure"
+end
 .endc
 .end

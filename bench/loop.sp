@@ -38,13 +38,17 @@ else
   quit 1
 end
 
-* s_fb and s_ch1 must conduct, or the bench would measure an open loop
+* begin measure conduction
+* s_fb and s_ch1 must conduct, or the bench would measure an open loop. Each value starts
+* where it fails the check, because a value that ngspice cannot read keeps its old one
+let drift = 1
 let drift = max(abs(v(xd1.xenv.vop)), abs(v(xd1.xenv.von)))
 if drift > 0.02
   echo "output nodes $&drift V away from vssa: no figure"
   quit 1
 end
 foreach switch xmfb_p xmfb_n xmch1_p xmch1_n
+  let overdrive = 0
   let overdrive = @m.xd1.xenv.xswitches.{$switch}.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xd1.xenv.xswitches.{$switch}.msky130_fd_pr__nfet_01v8_lvt[vth]
   let ron = 1/@m.xd1.xenv.xswitches.{$switch}.msky130_fd_pr__nfet_01v8_lvt[gds]
   echo "$switch: overdrive $&overdrive V, on-resistance $&ron ohm"
@@ -53,6 +57,7 @@ foreach switch xmfb_p xmfb_n xmch1_p xmch1_n
     quit 1
   end
 end
+* end measure conduction
 
 ac dec 40 1e4 1e10
 

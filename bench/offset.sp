@@ -47,21 +47,34 @@ save v(out1p) v(out1n) v(out2p) v(out2n) v(xdut.ph3) v(xdut.xcore.vbp) v(xdut.ou
 tran 100p 170n 0 100p
 let d1 = v(out1p) - v(out1n)
 let d2 = v(out2p) - v(out2n)
+
+* a measure that finds nothing keeps its value, so the turn starts at zero and each sample at 10 V
+let tp0 = 0
 meas tran tp0 when v(xdut.ph3)=0.9 rise=1
 let sum1 = 0
 let sum2 = 0
+let samples = 0
 let k = 0
 while k < 3
   let t1 = tp0 + 2*k*25n + 32.8125n
   let t2 = t1 + 25n
+  let s1 = 10
+  let s2 = 10
   meas tran s1 find d1 at=$&t1
   meas tran s2 find d2 at=$&t2
+  if (s1 < 10) & (s2 < 10)
+    let samples = samples + 1
+  end
   let sum1 = sum1 + s1
   let sum2 = sum2 + s2
   let k = k + 1
 end
 let channel_offset_mv = 1e3*abs(sum1 - sum2)/3
 echo "channel 1 mean $&sum1 V/3, channel 2 mean $&sum2 V/3"
-echo "channel_offset_mv = $&channel_offset_mv"
+if (tp0 > 0) & (samples = 3)
+  echo "channel_offset_mv = $&channel_offset_mv"
+else
+  echo "channel 1 did not turn, or found $&samples of 3 sample pairs: no figure"
+end
 .endc
 .end

@@ -64,7 +64,11 @@ tran 100p 232n 0 100p
 let da = v(a1p) - v(a1n)
 let db = v(b1p) - v(b1n)
 
-* both copies must have sampled in period 4 and closed channel 1 where planned
+* both copies must have sampled in period 4 and closed channel 1 where planned. The edges
+* start at zero, so that an edge that is not found misses the plan
+let tsa = 0
+let tca = 0
+let tcb = 0
 meas tran tsa when v(xa.ph1)=0.9 fall=5
 meas tran tca when v(xa.ph3)=0.9 fall=3
 meas tran tcb when v(xb.ph3)=0.9 fall=3

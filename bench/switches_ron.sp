@@ -79,6 +79,20 @@ save v(vddd) v(levelp) v(leveln) v(forcep) v(forcen) v(sxp) v(sxn) v(svop) v(svo
 * every source edge lies on the 25 ps grid of the largest step, and a 10 ps grid stalled at 48.875 ns
 tran 25p 125n 0 25p
 
+* every vector that the figures read must be in the run, because a measure of a missing
+* vector fails and leaves the columns as they were
+let vectors = 0
+foreach node vddd levelp leveln sxp sxn svop svon hxp hxn hout1p hout2n xsample.gin_p xsample.gin_n xhold.gfb_p xhold.gch1_p xhold.gch2_n xsample.xboot_in_p.top xsample.xboot_in_n.top xhold.xboot_fb_p.top xhold.xboot_ch1_p.top xhold.xboot_ch2_n.top
+  if length(v($node)) > 0
+    let vectors = vectors + 1
+  end
+end
+foreach source vq2p vq1n
+  if length(i($source)) > 0
+    let vectors = vectors + 1
+  end
+end
+
 * start state: every bootstrap capacitor charged with its switch open
 let vsupply = v(vddd)[0]
 let idle = abs(v(xsample.xboot_in_p.top)[0] - vsupply) + abs(v(xsample.xboot_in_n.top)[0] - vsupply)
@@ -154,7 +168,7 @@ let span_n = abs(charge[1] - charge[9])
 let ch_charge_span = 0.5*(span_p + span_n + abs(span_p - span_n))
 
 * a gate that did not lift means the bootstrap never came up
-if (idle < 0.1) and (boost_min > 0.6*vsupply)
+if (vectors = 23) and (idle < 0.1) and (boost_min > 0.6*vsupply)
   echo "ron_in_max_ohm = $&ron_in_max"
   echo "ron_pre_max_ohm = $&ron_pre_max"
   echo "ron_fb_max_ohm = $&ron_fb_max"

@@ -67,6 +67,31 @@ save v(ph1) v(ph2) v(ph3) v(ph4) v(eq) v(ch1) v(ch2) v(bufp) v(bufn) v(xp) v(xn)
 * every source edge lies on the 25 ps grid of the largest step, and a 10 ps grid stalled at 48.875 ns
 tran 25p 52n 0 25p
 
+* every node of the loops below must be in the run, because one that cannot be read would
+* keep the last node's value there
+let nodes = 0
+foreach tag in_p in_n fb_p fb_n ch1_p ch1_n ch2_p ch2_n
+  foreach node top bot pg
+    set name = xdut.xboot_{$tag}.{$node}
+    if length(v($name)) > 0
+      let nodes = nodes + 1
+    end
+  end
+  if length(v(xdut.g$tag)) > 0
+    let nodes = nodes + 1
+  end
+end
+foreach node on1 on2 on3 on4 on1_b on2_b on3_b on4_b mid_fb_p mid_fb_n mid_ch1_p mid_ch1_n mid_ch2_p mid_ch2_n
+  if length(v(xdut.$node)) > 0
+    let nodes = nodes + 1
+  end
+end
+foreach node vddd bufp bufn xp xn vop von out1p out1n out2p out2n
+  if length(v($node)) > 0
+    let nodes = nodes + 1
+  end
+end
+
 * start state: phases low, every bootstrap capacitor charged
 let vsupply = v(vddd)[0]
 let idle_ok = 1
@@ -221,7 +246,7 @@ let far_max = vecmax(far_stress)
 meas tran supply_current avg i(vddd) from=2n to=52n
 let power = -1e3*supply_current*vsupply
 
-if (idle_ok = 1) and (boost_min > half_supply)
+if (nodes = 57) and (idle_ok = 1) and (boost_min > half_supply)
   echo "ph1e_lead_ps = $&lead_in"
   echo "ch_lead_ps = $&lead_ch"
   echo "ph1e_release_lead_ps = $&release_in"

@@ -95,8 +95,7 @@ let vcmo = v(xdut.xcore.vcmo)
 let dev_p = abs(v(xdut.outp) - vcmo)
 let dev_n = abs(v(xdut.outn) - vcmo)
 let out_dev = 0.5*(dev_p + dev_n + abs(dev_p - dev_n))
-let node_low = lower(lower(v(xdut.vop), v(xdut.von)), lower(v(xdut.xp), v(xdut.xn)))
-let node_low = lower(node_low, lower(v(xdut.topp), v(xdut.topn)))
+let node_low = lower(lower(lower(v(xdut.vop), v(xdut.von)), lower(v(xdut.xp), v(xdut.xn))), lower(v(xdut.topp), v(xdut.topn)))
 let gap_dev = 0
 let gap_low = 10
 let gaps = 0
