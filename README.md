@@ -176,6 +176,10 @@ the last line of each run, is signed off. Rows that are not met
 yet, and parts of the specification not built yet, are listed with their
 reasons in `signoff/pending`.
 
+`make test` runs the unit tests alone. Besides the FFT, the loop return ratio
+and the finger merge, they run the control code of the bench decks that
+`doc/measurements.rst` lists against small circuits with known answers.
+
 ## Tools
 
 | tool | use |
