@@ -59,11 +59,11 @@ C {devices/lab_pin.sym} 1860 0 0 0 {name=l30 lab=vddd}
 C {devices/lab_pin.sym} 1900 30 2 0 {name=l31 lab=on}
 C {devices/lab_pin.sym} 1900 0 2 0 {name=l32 lab=vssd}
 T {2u cascode: source sits at vddd while on} 1860 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 0 0 0 {name=Cboot model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 0 0 0 {name=Cboot model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2360 -30 2 0 {name=l33 lab=top}
 C {devices/lab_pin.sym} 2360 30 2 0 {name=l34 lab=bot}
-T {0.4 pF: a lower lift, so the gate stays nearer vddd above the far terminal while it settles} 2340 60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2520 0 0 0 {name=Cw1 value=40f}
+T {0.5 pF for a half-size switch} 2340 60 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2520 0 0 0 {name=Cw1 value=50f}
 C {devices/lab_pin.sym} 2520 -30 2 0 {name=l35 lab=bot}
 C {devices/lab_pin.sym} 2520 30 2 0 {name=l36 lab=vssd}
 T {mim bottom plate} 2500 60 0 0 0.2 0.2 {}

@@ -348,31 +348,6 @@ C {devices/capa.sym} 4000 3520 0 0 {name=Cw928 value=8f}
 C {devices/lab_pin.sym} 4000 3490 2 0 {name=l963 lab=on4_b}
 C {devices/lab_pin.sym} 4000 3550 2 0 {name=l964 lab=vssd}
 T {driver lines to both sides} 2300 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3160 3680 0 0 {name=Cline_on1 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3160 3650 2 0 {name=l1401 lab=on1}
-C {devices/lab_pin.sym} 3160 3710 2 0 {name=l1402 lab=vssd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3280 3680 0 0 {name=Cline_on1_b model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3280 3650 2 0 {name=l1403 lab=on1_b}
-C {devices/lab_pin.sym} 3280 3710 2 0 {name=l1404 lab=vssd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 3680 0 0 {name=Cline_on2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3400 3650 2 0 {name=l1405 lab=on2}
-C {devices/lab_pin.sym} 3400 3710 2 0 {name=l1406 lab=vssd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3520 3680 0 0 {name=Cline_on2_b model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3520 3650 2 0 {name=l1407 lab=on2_b}
-C {devices/lab_pin.sym} 3520 3710 2 0 {name=l1408 lab=vssd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3640 3680 0 0 {name=Cline_on3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3640 3650 2 0 {name=l1409 lab=on3}
-C {devices/lab_pin.sym} 3640 3710 2 0 {name=l1410 lab=vssd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3760 3680 0 0 {name=Cline_on3_b model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3760 3650 2 0 {name=l1411 lab=on3_b}
-C {devices/lab_pin.sym} 3760 3710 2 0 {name=l1412 lab=vssd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3880 3680 0 0 {name=Cline_on4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3880 3650 2 0 {name=l1413 lab=on4}
-C {devices/lab_pin.sym} 3880 3710 2 0 {name=l1414 lab=vssd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 3680 0 0 {name=Cline_on4_b model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4000 3650 2 0 {name=l1415 lab=on4_b}
-C {devices/lab_pin.sym} 4000 3710 2 0 {name=l1416 lab=vssd}
-T {5x5 mim, about 50 fF, 5.5x5.5 on the sampling lines: damp the miller kicks of the driver lines above vddd and below vssd. At 7x7 on_b rose so late at ss and -40 C that on fell before the plate, with 2.0 V across Mdrain} 3140 3740 0 0 0.2 0.2 {}
 
 T {sample drivers: eq falls first, S_in and S_pre follow through the delay} 160 3800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 3920 0 0 {name=Mp1a L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -462,7 +437,7 @@ C {devices/lab_pin.sym} 1900 4010 2 0 {name=l1061 lab=on1}
 C {devices/lab_pin.sym} 1860 4040 0 0 {name=l1062 lab=go1_d}
 C {devices/lab_pin.sym} 1900 4070 2 0 {name=l1063 lab=vssd}
 C {devices/lab_pin.sym} 1900 4040 2 0 {name=l1064 lab=vssd}
-T {4/8, p l=0.3: sinks both gate discharges, slow rise keeps pg under vddd} 1860 4100 0 0 0.2 0.2 {}
+T {4/8, p l=0.3: sinks both gate discharges, slow rise cuts the lift of pg above vddd} 1860 4100 0 0 0.2 0.2 {}
 
 T {hold drivers: long-channel delay so S_fb opens after the channel switch} 160 4200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 4320 0 0 {name=Mp2a L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -598,7 +573,7 @@ C {devices/lab_pin.sym} 1180 4810 2 0 {name=l1237 lab=on3}
 C {devices/lab_pin.sym} 1140 4840 0 0 {name=l1238 lab=go3_d}
 C {devices/lab_pin.sym} 1180 4870 2 0 {name=l1239 lab=vssd}
 C {devices/lab_pin.sym} 1180 4840 2 0 {name=l1240 lab=vssd}
-T {2/4, p l=0.3: half-size switches, slow rise as for on1} 1140 4900 0 0 0.2 0.2 {}
+T {2/4, p l=0.3: half-size switches, slow rise as for on1 and a smaller plate dip} 1140 4900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 4720 0 0 {name=Mp3ch L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 4690 2 0 {name=l1241 lab=vddd}
 C {devices/lab_pin.sym} 1380 4720 0 0 {name=l1242 lab=ph3_b}
