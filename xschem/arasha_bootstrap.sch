@@ -29,12 +29,12 @@ C {devices/lab_pin.sym} 660 0 0 0 {name=l10 lab=gate}
 C {devices/lab_pin.sym} 700 30 2 0 {name=l11 lab=track}
 C {devices/lab_pin.sym} 700 0 2 0 {name=l12 lab=vssd}
 T {2u: track must be cut off before on_b rises} 660 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 0 0 0 {name=Mreset L=0.25 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 920 0 0 0 {name=Mreset L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 -30 2 0 {name=l13 lab=bot}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l14 lab=on_b}
 C {devices/lab_pin.sym} 940 30 2 0 {name=l15 lab=vssd}
 C {devices/lab_pin.sym} 940 0 2 0 {name=l16 lab=vssd}
-T {1u l=0.25: the plate falls no faster than the gate can follow} 900 60 0 0 0.2 0.2 {}
+T {1u: the plate falls no faster than the gate can follow} 900 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 0 0 0 {name=Mfollow L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -30 2 0 {name=l17 lab=pg}
 C {devices/lab_pin.sym} 1140 0 0 0 {name=l18 lab=gate}

@@ -427,7 +427,7 @@ C {devices/lab_pin.sym} 1620 4040 0 0 {name=l1054 lab=go1}
 C {devices/lab_pin.sym} 1660 4070 2 0 {name=l1055 lab=vssd}
 C {devices/lab_pin.sym} 1660 4040 2 0 {name=l1056 lab=vssd}
 T {l=0.3: gates discharge after the plates fall} 1620 4100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 3920 0 0 {name=Mp1on L=0.3 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 3920 0 0 {name=Mp1on L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 3890 2 0 {name=l1057 lab=vddd}
 C {devices/lab_pin.sym} 1860 3920 0 0 {name=l1058 lab=go1_d}
 C {devices/lab_pin.sym} 1900 3950 2 0 {name=l1059 lab=on1}
@@ -437,7 +437,7 @@ C {devices/lab_pin.sym} 1900 4010 2 0 {name=l1061 lab=on1}
 C {devices/lab_pin.sym} 1860 4040 0 0 {name=l1062 lab=go1_d}
 C {devices/lab_pin.sym} 1900 4070 2 0 {name=l1063 lab=vssd}
 C {devices/lab_pin.sym} 1900 4040 2 0 {name=l1064 lab=vssd}
-T {4/8, p l=0.3: sinks both gate discharges, slow rise cuts the lift of pg above vddd} 1860 4100 0 0 0.2 0.2 {}
+T {4/8: sinks both gate discharges} 1860 4100 0 0 0.2 0.2 {}
 
 T {hold drivers: long-channel delay so S_fb opens after the channel switch} 160 4200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 4320 0 0 {name=Mp2a L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -506,7 +506,7 @@ C {devices/lab_pin.sym} 1380 4440 0 0 {name=l1146 lab=go2}
 C {devices/lab_pin.sym} 1420 4470 2 0 {name=l1147 lab=vssd}
 C {devices/lab_pin.sym} 1420 4440 2 0 {name=l1148 lab=vssd}
 T {l=0.5: gates discharge after the plates fall} 1380 4500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 4320 0 0 {name=Mp2on L=0.3 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 4320 0 0 {name=Mp2on L=0.15 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1660 4290 2 0 {name=l1149 lab=vddd}
 C {devices/lab_pin.sym} 1620 4320 0 0 {name=l1150 lab=go2_d}
 C {devices/lab_pin.sym} 1660 4350 2 0 {name=l1151 lab=on2}
@@ -516,7 +516,7 @@ C {devices/lab_pin.sym} 1660 4410 2 0 {name=l1153 lab=on2}
 C {devices/lab_pin.sym} 1620 4440 0 0 {name=l1154 lab=go2_d}
 C {devices/lab_pin.sym} 1660 4470 2 0 {name=l1155 lab=vssd}
 C {devices/lab_pin.sym} 1660 4440 2 0 {name=l1156 lab=vssd}
-T {2/4, p l=0.3: half-size switches, slow rise as for on1} 1620 4500 0 0 0.2 0.2 {}
+T {2/4: half-size switches} 1620 4500 0 0 0.2 0.2 {}
 
 T {channel 1 drivers: ch1 falls before the channel switch opens} 160 4600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 4720 0 0 {name=Mp3a L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -563,7 +563,7 @@ C {devices/lab_pin.sym} 900 4840 0 0 {name=l1230 lab=go3}
 C {devices/lab_pin.sym} 940 4870 2 0 {name=l1231 lab=vssd}
 C {devices/lab_pin.sym} 940 4840 2 0 {name=l1232 lab=vssd}
 T {l=0.5: gates discharge after the plates fall} 900 4900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 4720 0 0 {name=Mp3on L=0.3 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 4720 0 0 {name=Mp3on L=0.15 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 4690 2 0 {name=l1233 lab=vddd}
 C {devices/lab_pin.sym} 1140 4720 0 0 {name=l1234 lab=go3_d}
 C {devices/lab_pin.sym} 1180 4750 2 0 {name=l1235 lab=on3}
@@ -573,7 +573,7 @@ C {devices/lab_pin.sym} 1180 4810 2 0 {name=l1237 lab=on3}
 C {devices/lab_pin.sym} 1140 4840 0 0 {name=l1238 lab=go3_d}
 C {devices/lab_pin.sym} 1180 4870 2 0 {name=l1239 lab=vssd}
 C {devices/lab_pin.sym} 1180 4840 2 0 {name=l1240 lab=vssd}
-T {2/4, p l=0.3: half-size switches, slow rise as for on1 and a smaller plate dip} 1140 4900 0 0 0.2 0.2 {}
+T {2/4: half-size switches} 1140 4900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 4720 0 0 {name=Mp3ch L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 4690 2 0 {name=l1241 lab=vddd}
 C {devices/lab_pin.sym} 1380 4720 0 0 {name=l1242 lab=ph3_b}
@@ -631,7 +631,7 @@ C {devices/lab_pin.sym} 900 5240 0 0 {name=l1330 lab=go4}
 C {devices/lab_pin.sym} 940 5270 2 0 {name=l1331 lab=vssd}
 C {devices/lab_pin.sym} 940 5240 2 0 {name=l1332 lab=vssd}
 T {as channel 1} 900 5300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 5120 0 0 {name=Mp4on L=0.3 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 5120 0 0 {name=Mp4on L=0.15 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 5090 2 0 {name=l1333 lab=vddd}
 C {devices/lab_pin.sym} 1140 5120 0 0 {name=l1334 lab=go4_d}
 C {devices/lab_pin.sym} 1180 5150 2 0 {name=l1335 lab=on4}
