@@ -278,3 +278,41 @@ device's parallel fingers merged into one instance with ``m`` and ``mult``
 the loop bench reads the same margins from both netlists. The whole
 clean-clone run then took 36.6 minutes; the rest of the gap to 30 is in
 ``signoff/pending`` (``ci_time``).
+
+Plate release after on
+----------------------
+
+To keep the channel plates from dipping below vssd as their switches close,
+each ``on_b`` inverter was made a NAND of ``go`` and ``on`` in a scratch copy
+of the ``timing`` deck at ff_cold, so that the plate would be released only
+after ``on`` had risen. ``vgs_max_v`` rose from 1.93 V to 1.97 V and
+``vds_max_v`` from 1.95 V to 1.97 V. ``pg`` falls slowly through the minimum
+Mstart, so Cboot still charged the gate after the NAND had released the plate,
+and ``on_b``, held high only by the PMOS that ``on`` turns off, rose 72 mV
+above vddd. The plates are released as before. A slower rise of ``on``
+halves the dip (attempt 1 in ``doc/switches.rst``).
+
+Device stress left above the supply
+-----------------------------------
+
+Three attempts (``doc/switches.rst``, Device stress) brought ``vgs_max_v`` and
+``vds_max_v`` of the ``timing`` bench at ff_cold from 1.93 V and 1.95 V down
+to 1.907 V and 1.908 V, short of the 1.89 V supply. What is left is the
+overshoot of the driver lines beyond the rails at their own edges, which
+every CMOS edge at this supply shows. The two attempts that went furthest
+gave the half-size bootstrap cells a 0.4 pF Cboot and put 34 fF to 64 fF of
+MIM capacitance on every driver line, and the ``tone`` bench at tt then read
+HD3 at -80.8 and -78.3 dBc (``build/sim-st-tone-2`` and ``-3``) against
+-93.5 dBc with the slower edges alone (``build/sim-st-tone-1``). Larger line
+capacitors also slow ``on_b``, and at 7 x 7 um (about 100 fF) ``on`` fell at
+ss_cold while the channel plate was still high, which put 2.02 V across
+Mdrain in a scratch copy of the deck.
+
+The slower edges alone were not kept either. With them the noise deck of the
+``model`` bench found no operating point at tt and fell back to a transient
+one, so ``signoff sim signoff/arasha.toml model --corner tt --out
+build/sim-st-model-1`` stopped without a value. The deck converges on the
+circuit without the change (``build/sim-st-model-0``). In scratch runs it
+failed with the longer Mreset alone and passed with the longer ``on`` PMOS
+alone, so its operating point is sensitive to small changes in the switches.
+``switch_stress`` stays in ``signoff/pending``.

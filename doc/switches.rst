@@ -159,6 +159,125 @@ rising. ``gap_out_dev_max_v`` is the largest distance of either opamp output fro
 largest movement of a held differential sample on CL from 2 ns after its channel gate falls through half
 supply to the channel's next turn, over every hold of the record whose next turn falls inside the run.
 
+Device stress
+-------------
+
+While a switch is open, several devices of its bootstrap circuit stand at exactly one supply: Mpass
+and Mcharge between the charged top plate and the grounded gate, Mfollow and Mstart between ``pg`` at
+vddd and the plate at vssd, and Mreset with ``on_b`` at vddd. An edge that carries one of these nodes
+beyond a rail therefore adds in full to the stress figures of the ``timing`` bench. The aim is that no
+1.8 V device sees more than the supply, which is 1.89 V at ff_cold.
+
+At ff_cold the circuit, as of commit 5865be5, gives the peaks below. Their devices and edges were read
+from a scratch copy of the bench deck that saves every node of the stress terms.
+
+====================  =====  ==============================  =========================================
+Figure                Volts  Devices and edge                Cause
+====================  =====  ==============================  =========================================
+``vds_max_v``         1.945  Mfollow and Mstart of           ``on1`` rises in about 0.1 ns and lifts
+                             ``arasha_bootstrap_in``, S_in   ``pg`` 55 mV above vddd through the gate
+                             closing                         capacitance of Mrelease
+``vgs_max_v``         1.932  Mstart and Mrelease of a        The plate falls 44 mV below vssd while
+                             channel cell, channel closing   Cboot lifts the gate, because ``mid_ch``
+                                                             floats until the S_in gate turns Mload on
+``vgs_max_v``         1.919  Mfollow and Mtrack of a         The plate falls faster than Mpass brings
+                             channel cell, channel opening   the gate after it
+``vgs_max_v``         1.919  Mreset, every closing           ``on_b`` overshoots vddd by 29 mV as ``go``
+                                                             rises
+``switch_vgd_max_v``  1.907  S_ch1 to ``out1p``, first       ``mid_ch1`` follows bufp ahead of
+                             channel closing                 ``out1p``, which vop drags down from its
+                                                             start-up level
+====================  =====  ==============================  =========================================
+
+Three changes were made in turn. Each was committed and checked with these runs, where N is the
+number of the attempt::
+
+    signoff sim signoff/arasha.toml timing --corner tt,ss_cold,ss_hot,ff_cold --out build/sim-st-timing-N
+    signoff sim signoff/arasha.toml switches --corner tt,ss_cold,ss_hot,ff_cold --out build/sim-st-switches-N
+    signoff sim bench/crossings.toml timing --corner ff_cold_phigh,ff_hot,sf_cold,fs_cold --out build/sim-st-cross-N
+    signoff sim signoff/arasha.toml tone --corner tt --out build/sim-st-tone-N
+
+1. Commit 59176da. The PMOS of the four ``on`` inverters is 0.3 um long, so ``on`` rises more slowly,
+   and Mreset of ``arasha_bootstrap`` is 0.25 um long, so its plate falls more slowly at opening.
+2. Commit 80f221f. As 1, with Cboot of ``arasha_bootstrap`` at 14 x 14 um (0.4 pF), which lifts the
+   channel and feedback gates less, and a 4 x 4 um MIM capacitor (34 fF) from each driver line to vssd
+   to damp its overshoot.
+3. Commit d3b5895. As 2, with the line capacitors at 5 x 5 um (53 fF), and 5.5 x 5.5 um (64 fF) on
+   ``on1`` and ``on1_b``.
+
+Every row of the four benches was met in every run. ``channel_release`` is the timing row with the
+least margin. The stress figures and the lead are at ff_cold, SFDR at tt, where HD3 sets it in every
+run (``build/sim-st-tone-0`` for 5865be5).
+
+============  =========  =========  ================  ==================  ========
+Circuit       vgs_max_v  vds_max_v  switch_vgd_max_v  ch_release_lead_ps  SFDR, dB
+============  =========  =========  ================  ==================  ========
+5865be5       1.932      1.945      1.907             271                 83.3
+Attempt 1     1.917      1.915      1.910             199                 93.5
+Attempt 2     1.913      1.909      1.885             244                 80.8
+Attempt 3     1.907      1.908      1.886             265                 78.3
+============  =========  =========  ================  ==================  ========
+
+Attempt 1 at every corner of the runs, against the supply of each:
+
+=============  ======  =========  =========  ================
+Corner         Supply  vgs_max_v  vds_max_v  switch_vgd_max_v
+=============  ======  =========  =========  ================
+tt             1.80    1.842      1.825      1.870
+ss_cold        1.71    1.778      1.767      1.814
+ss_hot         1.71    1.765      1.738      1.839
+ff_cold        1.89    1.917      1.915      1.910
+ff_cold_phigh  1.89    1.917      1.916      1.944
+ff_hot         1.71    1.759      1.729      1.764
+sf_cold        1.71    1.793      1.742      1.773
+fs_cold        1.71    1.778      1.782      1.790
+=============  ======  =========  =========  ================
+
+Attempts 2 and 3 lower the stress figures by a further 4 to 25 mV but raise HD3 by 13 and 15 dB over
+attempt 1. Attempts 1 and 3 were also run with ``signoff sim signoff/arasha.toml BENCH --corner CORNER
+--out build/sim-st-BENCH-N``:
+
+======  ======  ==================================  ===================  ===================
+Bench   Corner  Figure                              Attempt 1            Attempt 3
+======  ======  ==================================  ===================  ===================
+loop    tt      ``pm_deg``, ``cm_pm_deg``           83.96, 71.58         83.91, 71.54
+settle  ss_hot  ``hold_error_pct``                  0.0092               0.0125
+tone    tt      ``out_vppd``                        1.050                1.050
+tone    tt      ``gap_out_dev_max_v``               0.109                0.101
+tone    tt      ``gap_node_min_v``                  0.143                0.147
+tone    tt      ``held_drift_max_mv``               0.0096               0.0092
+tone    tt      ``power_mw``                        6.91                 6.95
+model   tt      ``sfdr_db``                         no value             not run
+======  ======  ==================================  ===================  ===================
+
+The hold error recorded for 5865be5 is 0.0070 %.
+
+None of the attempts is kept, and commit 7568913 restores the circuit of 5865be5. With attempt 1 the
+noise deck of the ``model`` bench falls back to a transient operating point at tt, which the bench
+reports as a failure, so ``model_sfdr`` gets no value. The same deck converges on 5865be5
+(``build/sim-st-model-0``). In scratch runs of that deck it also fell back with the longer Mreset
+alone and with attempt 3, and converged with the longer ``on`` PMOS alone. Attempt 1 can be taken up
+once the deck converges on it.
+
+No attempt reaches 1.89 V. With attempt 1, what remains at ff_cold is the overshoot of the driver
+lines at their own edges, 27 mV above vddd on ``on_b`` and up to 46 mV above vddd and 21 mV below
+vssd on ``on``. As S_in closes, ``pg`` of the sampling cells still rises 34 mV above vddd while their
+plates fall 20 mV below vssd. The channel plates dip 21 mV at most, against 44 mV before. Every CMOS
+edge at this supply overshoots in this way. In a scratch copy of the bench at ff_cold, the outputs of
+the kit's inv_2 cells that drive ph1 to ph4 reach 1.96 V, the inner nodes of the drivers up to 2.06 V,
+and ``ph2_d2``, between the two delay inverters of the hold driver, 2.45 V (2.38 V at tt), the same
+with and without the attempts. The bench reads none of these nodes.
+
+The line capacitors of attempts 2 and 3 damp that overshoot, and larger ones damp it further but slow
+``on_b``. At 7 x 7 um the channel plate was still high at ss_cold when ``on`` fell, with 2.02 V across
+Mdrain. A NAND of ``go`` and ``on`` in place of each ``on_b`` inverter, which holds the plate until
+``on`` has risen, read 1.97 V (``doc/design_failures.rst``).
+
+The far-terminal figure comes from the start of the bench, where vop rises from near 0 V. At
+ff_cold_phigh the gates are lifted further by the higher MIM capacitance, and it reads 1.94 V with
+attempt 1, as in a scratch run of 5865be5. A scratch run at ff_cold that starts ``out2p`` at 0.55 V
+instead of 1.0 V, a full-scale step for the second channel, read the same figure.
+
 Results
 -------
 
