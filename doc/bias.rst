@@ -293,7 +293,7 @@ errors read 0.012 % from 1 us to 10 us, a fixed offset between the transient
 and the operating point rather than a slow start. ``vcasp`` has moved since,
 with the wider MQ1 and the shorter R4, and was not read again.
 
-The ``headroom`` bench reads |Vds| less |Vdsat| of the opamp's signal path and
+The ``headroom`` bench reads the magnitude of Vds less that of Vdsat for the opamp's signal path and
 the CMFB pairs in hold, with the model's Vdsat. The smallest margin of each
 group over tt, ss and ff, each at -40 C and 85 C and at 1.71 V and 1.89 V
 (``signoff sim signoff/arasha.toml headroom --corner tt,ss_cold,ss_hot,ff_cold``

@@ -169,7 +169,7 @@ every phase is low. The first state after enable is step 0 of channel 1.
 The switch block makes the edges that must come in a set order from its own
 gate delays. The figures below come from the ``timing`` bench, which drives
 the switch block alone (schematic) from inv_2 cells, in the clean-clone run on
-commit 233d7a1.
+commit a834fc6.
 
 .. list-table::
    :header-rows: 1
@@ -210,8 +210,10 @@ Each figure is the worst that its bench reports at the corner. The source
 column tells which netlist made it. "Extracted core" means that the
 opamp, CMFB and bias are the merged extraction of the drawn core and the
 buffers, switches and phase generator are schematics. "Schematic" means that
-every block is a schematic. Unless the source column names another run, each
-figure comes from the clean-clone ``.ci/run`` on commit 233d7a1 (``signoff run
+every block is a schematic. "Model" is the real-number model fitted at tt
+(``doc/model.rst``), "RTL" the logic bench in Icarus and "flow" the OpenROAD
+flow of the phase generator (``doc/flow.rst``). Every figure comes from the
+clean-clone ``.ci/run`` on commit a834fc6 (``signoff run
 signoff/arasha.toml``, the run of the README).
 
 .. list-table::
@@ -226,66 +228,66 @@ signoff/arasha.toml``, the run of the README).
      - source
    * - SFDR, 9.375 MHz at 40 MS/s (dB)
      - at least 60
-     - 83.3
+     - 81.2
      - 73.4
-     - 73.7
-     - 101.2
+     - 73.1
+     - 99.0
      - extracted core
    * - output, differential (Vpp)
      - at least 1.0
      - 1.050
-     - 1.058
+     - 1.057
      - 1.050
      - 1.051
      - extracted core
    * - hold error (% of 1 V)
      - at most 0.1
-     - 0.0008
-     - 0.0048
-     - 0.0070
-     - 0.0004
+     - 0.0013
+     - 0.0072
+     - 0.0086
+     - 0.0005
      - extracted core
    * - hold-loop phase margin (deg)
      - at least 55
-     - 84.0
-     - 85.7
-     - 85.2
-     - 83.5
+     - 83.2
+     - 84.9
+     - 84.1
+     - 83.1
      - extracted core
    * - common-mode loop phase margin (deg)
      - at least 55
-     - 71.6
-     - 73.6
-     - 73.3
-     - 69.6
+     - 72.3
+     - 74.2
+     - 74.0
+     - 70.5
      - extracted core
    * - hold-loop unity-gain frequency (MHz)
      -
-     - 150
-     - 123
-     - 124
-     - 181
+     - 139
+     - 115
+     - 116
+     - 168
      - extracted core
    * - headroom, worst of -40 C, 85 C, 1.71 V, 1.89 V (V)
      - at least 0.05
-     - 0.082
+     - 0.070
+     - 0.061
+     - 0.061
      - 0.080
-     - 0.080
-     - 0.076
      - schematic
    * - channel offset, worst of 16 mismatch samples (mV)
      - at most 3
-     - 0.24
+     - 0.17
      -
      -
      -
      - extracted core
    * - bias error 1 us after enable or a 10 us ramp (%)
      - at most 5
-     - below 2.1e-9
-     - below 2.1e-9
-     - below 2.1e-9
-     - below 2.1e-9
+     - below 2.6e-9
+     - below 2.3e-9
+     - below 2.4e-9
+     - below 2.5e-9
      - extracted core
    * - S_fb plate release after the channel gate (ps)
      - at least 150
@@ -296,31 +298,31 @@ signoff/arasha.toml``, the run of the README).
      - schematic
    * - opamp outputs against vcmo between holds (V)
      - at most 0.2
-     - 0.110
-     - 0.098
-     - 0.105
-     - 0.110
+     - 0.093
+     - 0.083
+     - 0.092
+     - 0.095
      - extracted core
    * - lowest hold node between holds (V)
      - at least 0
-     - 0.145
-     - 0.102
-     - 0.136
+     - 0.137
+     - 0.101
+     - 0.113
      - 0.188
      - extracted core
    * - drift of a held sample on CL (mV)
      - at most 0.2
-     - 0.0091
-     - 0.0038
-     - 0.0064
-     - 0.0110
+     - 0.0086
+     - 0.0036
+     - 0.0060
+     - 0.0106
      - extracted core
    * - supply power (mW)
      - at most 28 at tt
-     - 6.91
-     - 4.38
-     - 6.38
-     - 7.08
+     - 6.96
+     - 4.41
+     - 6.43
+     - 7.13
      - extracted core
    * - S_in on-resistance over 0.55 V to 1.45 V (ohm)
      - at most 150
@@ -356,45 +358,45 @@ signoff/arasha.toml``, the run of the README).
      -
      -
      -
-     - RTL, ``signoff sim`` of the logic bench on commit dd8c307
-   * - model SFDR, 64 points (dB)
+     - RTL
+   * - model SFDR, 64 points, noise off (dB)
      - at least 57
-     - (from the final run)
+     - 79.4
      -
      -
      -
      - model
-   * - model SNDR, 1024 points (dB)
+   * - model SNDR, 1024 points, noise on (dB)
      - at least 58 (stretch)
-     - (from the final run)
+     - 66.4
      -
      -
      -
      - model
    * - model against transistor SFDR (dB)
      - at most 3
-     - (from the final run)
+     - 1.75
      -
      -
      -
      - model and extracted core
-   * - flow setup slack (ns)
+   * - flow setup slack, slow and fast corners (ns)
      - at least 0
-     - (from the final run)
+     - 0.181
      -
      -
      -
      - flow
-   * - flow hold slack (ns)
+   * - flow hold slack, slow and fast corners (ns)
      - at least 0
-     - (from the final run)
+     - 0.192
      -
      -
      -
      - flow
    * - flow route violations
      - at most 0
-     - (from the final run)
+     - 0
      -
      -
      -
@@ -407,10 +409,8 @@ over the signal range, and the S_pre and S_fb switches are within the same
 limits (``doc/switches.rst``).
 
 The plots are drawn by ``scripts/datasheet_plots.py`` from the folder that a
-run leaves (``make plots RUN=build/signoff/arasha``). In this draft the tone
-spectra come from the run on commit 233d7a1, and the settling and loop plots
-from single tt runs of the ``settle`` and ``loop`` benches with the same
-circuit, which printed the figures of the table at tt.
+run leaves (``make plots RUN=build/signoff/arasha``). Every plot below comes
+from the run on commit a834fc6.
 
 Spectrum
 ~~~~~~~~
@@ -423,8 +423,8 @@ run.
 
 .. image:: tone_spectrum.png
 
-The model's 1024-point record at tt, which includes its noise, is plotted
-below (from the final run).
+The model's 1024-point record at tt (bin 239), which includes its noise
+estimate, is plotted below. Its SNDR is 66.4 dB.
 
 .. image:: model_spectrum.png
 
@@ -469,15 +469,15 @@ not split the power by block.
      - ss_hot
      - ff_cold
    * - supply power over the tone record, vdda and vddd (mW)
-     - 6.91
-     - 4.38
-     - 6.38
-     - 7.08
+     - 6.96
+     - 4.41
+     - 6.43
+     - 7.13
    * - vdda current at the operating point of the tone bench (mA)
-     - 3.74
-     - 2.47
-     - 3.64
-     - 3.64
+     - 3.77
+     - 2.49
+     - 3.67
+     - 3.67
    * - vddd power of the switch block alone, ``timing`` bench (mW)
      - 0.090
      - 0.078
@@ -485,8 +485,9 @@ not split the power by block.
      - 0.100
 
 The vdda current is read in the operating point, before the clock starts, and
-carries the buffers, the opamp, the CMFB and the bias. All three rows come from the clean-clone run on
-commit 233d7a1. The split below is the design budget, not a measurement.
+carries the buffers, the opamp, the CMFB and the bias. All three rows come
+from the clean-clone run on commit a834fc6. The split below is the design
+budget, not a measurement.
 
 .. list-table::
    :header-rows: 1
@@ -512,7 +513,8 @@ Area
 ----
 
 The drawn core (opamp, CMFB and bias, with the 4 pF and 2 pF decoupling of
-``vcmi`` and ``vcmo``) takes 29663 um² (``doc/layout.rst``). The buffers,
+``vcmi`` and ``vcmo``) takes 37252 um² (``doc/layout.rst``, and the
+``signoff run signoff/arasha_core.toml`` of the run on commit a834fc6). The buffers,
 switches, phase generator, Cs and Co are not drawn yet, so the block has no
 total area.
 
@@ -541,17 +543,18 @@ real-number model draws its noise from this estimate with a fixed seed.
      - 106
    * - held on the channel load, differential (uV rms)
      -
-     - 142.6
+     - 139
    * - output noise, differential (uV rms)
      - 160
-     - 177.7
+     - 175
    * - SNR for a 1.0 Vpp differential output (dB)
      - about 67
-     - 66.4
+     - 66.5
 
-The estimate comes from ``signoff sim signoff/arasha.toml model --corner tt``
-on commit 3577092. The SNR is that of the estimate alone, 20 log of the
-output's rms (0.372 V) over the noise.
+The estimate comes from the model bench at tt in the clean-clone run on
+commit a834fc6. The SNR is that of the estimate alone, 20 log of the output's
+rms (0.371 V) over the noise. The model's 1024-point SNDR, with the
+estimate drawn as noise, is 66.4 dB.
 
 Crossings
 ---------
@@ -574,7 +577,7 @@ extracted core, and the headroom bench reads the schematic cells.
      - ff, 1.71 V, 85 C, low
      - 82.5
      - 71.9
-     - 0.084
+     - 0.080
      - 0.0007
    * - ss_cold_plow
      - ss, 1.71 V, -40 C, low
@@ -616,22 +619,31 @@ extracted core, and the headroom bench reads the schematic cells.
      - fs, 1.71 V, -40 C, typical
      - 84.0
      - 73.3
-     - 0.087
+     - 0.072
      - 0.0011
    * - fs_hot
      - fs, 1.71 V, 85 C, typical
      - 83.4
      - 74.4
-     - 0.087
+     - 0.072
      - 0.0016
+   * - fs_hot_plow
+     - fs, 1.71 V, 85 C, low
+     -
+     -
+     - 0.064
+     -
 
 The channel offset, worst of 16 mismatch samples, is 0.42 mV at ss_cold and
 0.31 mV at ff_cold. Every crossing meets its rows. The headroom column comes
-from a later run than the rest, after the bias replica sinks got a mirror of
-their own, which raised ss_hot_plow from 0.034 V to 0.066 V. At the 1.71 V
-crossings some bootstrap devices see up to 1.81 V for tens of picoseconds at
-switch edges, and up to 1.94 V at ff_cold_phigh (``switch_stress`` in
-``signoff/pending``).
+from runs on commit 80255e1, after the bias replica sinks got a mirror of
+their own and the PMOS cascodes were widened, which raised ss_hot_plow from
+0.034 V to 0.066 V and fs_hot_plow from -0.021 V to 0.064 V. The other
+columns come from the earlier run of ``make crossings`` that
+``doc/crossings.rst`` names, on the circuit before those two changes, and
+fs_hot_plow was added after it. At the 1.71 V crossings some bootstrap
+devices see up to 1.84 V for tens of picoseconds at switch edges, and up to
+1.94 V at ff_cold_phigh (``switch_stress`` in ``signoff/pending``).
 
 Changes from the 2.5 V original
 -------------------------------
@@ -675,7 +687,7 @@ National Science Council integrated project, National Chiao Tung University,
      - five-device telescopic stack on 2.5 V
      - the same stack on 1.71 V, each bias from a replica that tracks its
        device
-     - the smallest margin above Vdsat is 0.076 V against a 0.05 V limit
+     - the smallest margin above Vdsat is 0.061 V against a 0.05 V limit
    * - signal switches
      - plain CMOS switches
      - bootstrapped NMOS switches
@@ -683,11 +695,11 @@ National Science Council integrated project, National Chiao Tung University,
        the supply in mid-swing, which leaves transmission gates a dead band
    * - power
      - 33 mW
-     - 6.91 mW at tt
+     - 6.96 mW at tt
      -
    * - area
      - 0.35 mm², the whole SHA
-     - 0.030 mm², the drawn core alone
+     - 0.037 mm², the drawn core alone
      -
 
 The channel switches, their demultiplexing phases, the output coupling

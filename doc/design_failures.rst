@@ -1,5 +1,5 @@
 Design failures
-========
+===============
 
 Each note gives what failed, its cause and the fix. Figures name the run that
 showed them.

@@ -69,8 +69,8 @@ and the bench or run that covers it. A bench named here is a deck under
        through the whole SHA, and the buffers' and S_in's delay terms from
        a tracking run of the tone (``doc/model.rst``).
      - ``model_sfdr`` and the goal ``model_sfdr_error_db`` at tt: the model
-       read 80.9 dB against the tone bench's 83.3 dB (``signoff sim`` on
-       commit 3577092), and the model fault moves both.
+       read 79.4 dB against the tone bench's 81.2 dB, 1.75 dB apart, in the
+       clean-clone run on commit a834fc6, and the model fault moves both.
    * - DR8
      - A start-up bench with the clock running costs about 70 CPU minutes.
      - serious
@@ -215,7 +215,8 @@ The rows below are its findings that this design answers so far.
      - serious
      - ``tests/faults/model_sin_gate.patch`` wires S_in's gates to the plain
        phase, in the switches schematic outside the drawn core.
-     - The ``[[fault]]`` on ``spec:model_sfdr``. On a patched copy the model
+     - The ``[[fault]]`` on ``spec:model_sfdr``, caught in the run on commit
+       a834fc6. On a patched copy the model
        bench read 32.1 dB at tt and the tone bench 29.3 dB (``doc/model.rst``).
    * - PR4
      - A 64-point model record with kT/C noise puts its largest noise bin
@@ -225,7 +226,7 @@ The rows below are its findings that this design answers so far.
      - The 64-point record runs with the noise off. The noise goes into the
        1024-point record alone.
      - ``model.sfdr_db`` against ``tone.sfdr_db`` at tt, and ``model.sndr_db``
-       from the 1024-point record (66.4 dB on commit 3577092).
+       from the 1024-point record (66.4 dB in the run on commit a834fc6).
    * - PR5
      - The CPU budget assumed 8 minutes a tone run and 3 a settle run, and
        left out the drawn core's runs and the fault stage.
@@ -234,7 +235,8 @@ The rows below are its findings that this design answers so far.
        drawn core's on one core), the benches simulate the drawn core with
        its fingers merged, and the budget is taken from the measured times
        of the whole run.
-     - The clean-clone ``.ci/run`` on commit 233d7a1 timed bench by bench in
-       the README: 36.6 minutes, over the 30-minute aim, listed as
-       ``ci_time`` in ``signoff/pending`` with its attempts.
-
+     - The clean-clone ``.ci/run`` on commit a834fc6, timed bench by bench
+       with the fault stage in the README: 39.5 minutes with the model, logic
+       and flow benches and three faults, over the 30-minute aim, listed as
+       ``ci_time`` in ``signoff/pending`` with its attempts (36.6 minutes on
+       commit 233d7a1 before those were added).

@@ -38,8 +38,8 @@ Parameters
 corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` (the extracted core, the
 other blocks as schematics), fits the parameters with ``scripts/model_fit.py``
 and writes them to ``model_parameters.txt`` in the run's folder. The values
-below are from ``signoff sim signoff/arasha.toml model --corner tt`` on commit
-3577092.
+below are from the model bench of the clean-clone run on commit a834fc6
+(README).
 
 .. list-table::
    :header-rows: 1
@@ -51,31 +51,31 @@ below are from ``signoff sim signoff/arasha.toml model --corner tt`` on commit
      - ``ramp``: whole SHA with its phase generator, 6 levels from -0.55 V
        to 0.55 V, each held for one period of each channel, after one warm-up
        period each
-     - -0.105 mV, 0.95570, -1.260e-3 /V²
+     - -0.113 mV, 0.95565, -1.464e-3 /V²
    * - the same for channel 2
      - ``ramp``
-     - -0.099 mV, 0.95568, -1.024e-3 /V²
+     - -0.106 mV, 0.95563, -1.244e-3 /V²
    * - tau0, tau2
      - ``track``: buffers, switches, core and loads with ph1 and ph3 held
        high, one period of the 9.375 MHz tone
-     - 408.2 ps, 0.8 ps/V²
+     - 407.5 ps, 0.7 ps/V²
    * - precharge lag (S_top gate to S_pre gate at half supply)
      - ``ramp``, third period
-     - 0.704 ns
+     - 0.703 ns
    * - hold time (S_fb gate rising to the channel gate falling)
      - ``ramp``, third period
-     - 9.262 ns
+     - 9.263 ns
    * - loop unity-gain frequency, DC loop gain
      - ``loop``: the differential return ratio of the loop bench's hold
        configuration
-     - 149.75 MHz, 42.9 dB
+     - 139.5 MHz, 41.9 dB
    * - slew rate, differential
      - ``slew``: the core in open loop with Co and a channel load on each
        output, inputs stepped by 0.4 V through 50 ohm
-     - 598 V/us
+     - 526 V/us
    * - output noise, differential rms
      - ``noise`` and ``loop``, see below
-     - 177.7 uV
+     - 175.3 uV
 
 The ramp's six levels are fitted with an offset, a gain and a cubic term.
 Each level moves in mid-hold, while S_in is open, so every sample sees a
@@ -101,21 +101,21 @@ load as the channel switch opens:
      - tt (uV rms)
    * - kT/C of both sampling capacitors
      - 2kT/Cs, with Cs = 1.017 pF read from the kit's model in ``loop``
-     - 90.2
+     - 90.3
    * - buffers' noise on Cs
      - differential density at the buffer outputs at 10 MHz from ``.noise``
        (2.62 nV/rtHz), over the tracking bandwidth 1/(4 tau0)
-     - 64.8
+     - 64.9
    * - sampled on Cs, at the output
      - the two above in power, times the gain
      - 106
    * - held on the channel load
      - ``.noise`` of the hold configuration, differential output of channel 1
        integrated from 1 kHz to 100 GHz
-     - 142.6
+     - 139.4
    * - total
      -
-     - 177.7
+     - 175.3
 
 The noise deck runs with the sparse solver, because KLU breaks ``.noise``,
 and with a 1e12 ohm shunt on every node, without which its operating points
@@ -133,24 +133,24 @@ Results
      - tt
    * - model SFDR, 64 points of bin 15, noise off (dB)
      - at least 57
-     - 80.9
+     - 79.4
    * - model HD3 (dBc)
      -
-     - -80.9
+     - -79.4
    * - transistors' SFDR, tone bench, extracted core (dB)
      - at least 60
-     - 83.3
+     - 81.2
    * - model against transistors (dB)
      - at most 3
-     - 2.4
+     - 1.75
    * - model SNDR, 1024 points of bin 239, noise on (dB)
      - at least 58 (stretch)
      - 66.4
 
-The model's figures are from the run named above and the transistors' from
-the clean-clone run on commit 233d7a1 in the README. Both spectra are limited
-by HD3. The model takes its cubic term from the static ramp, and its HD3 is
-2.4 dB above the tone bench's. The tracking run's delay terms add no
+Both sets of figures are from the clean-clone run on commit a834fc6. Both
+spectra are limited by HD3. The model takes its cubic term from the static
+ramp, and its HD3 is 1.75 dB above the tone bench's (2.4 dB on commit
+3577092, before the bias and cascode changes, with 80.9 against 83.3 dB). The tracking run's delay terms add no
 measurable HD3 (tau2 alone gives -110 dBc). Its in-phase third-order terms
 changed by 3 dB between a run in which the tone starts at the operating point
 and one in which it starts after a staircase, because the tracking run holds
@@ -168,8 +168,10 @@ Corners
 corner of the configuration, or at a process with a temperature and supply,
 and prints the SNDR of the 1024-point record with the noise estimate. An
 unknown corner stops before the build. Each row below is one such run, at the
-corner's own temperature and supply. The transistors' SFDR is the tone
-bench's on commit 233d7a1 (README).
+corner's own temperature and supply. The first row is the model bench of the
+run on commit a834fc6. The others ran before the bias and cascode changes, and
+their transistors' SFDR is the tone bench's on commit 233d7a1, the same
+circuit.
 
 .. list-table::
    :header-rows: 1
@@ -181,11 +183,11 @@ bench's on commit 233d7a1 (README).
      - SNDR (dB)
      - noise (uV rms)
    * - tt, 27 C, 1.80 V
-     - 3577092
-     - 80.9
-     - 83.3
+     - a834fc6
+     - 79.4
+     - 81.2
      - 66.4
-     - 177.7
+     - 175.3
    * - ss_cold, -40 C, 1.71 V
      - 737350f
      - 71.9
@@ -200,7 +202,7 @@ bench's on commit 233d7a1 (README).
      - 184.4
    * - ff_cold, -40 C, 1.89 V
      - 3577092
-     - 90.2
+     - 90.3
      - 101.2
      - 67.3
      - 162.9

@@ -281,15 +281,35 @@ instead of 1.0 V, a full-scale step for the second channel, read the same figure
 Results
 -------
 
-Every figure below comes from ``signoff sim signoff/arasha.toml BENCH --corner CORNER --out
-build/sim-sw-BENCH-CORNER`` on the schematic netlists, one run per bench and corner.
+Every figure below comes from the ``switches`` and ``timing`` benches of the clean-clone ``.ci/run``
+on commit a834fc6, on the schematic netlists.
 
-RESULTS
+==============================  =============  =======  =======  =======  =======
+Figure                          Limit          tt       ss_cold  ss_hot   ff_cold
+==============================  =============  =======  =======  =======  =======
+S_in and S_pre (ohm)            at most 150    44.9     40.9     67.2     28.6
+S_in, highest over lowest       at most 1.5    1.072    1.085    1.095    1.048
+S_fb (ohm)                      at most 300    87.4     79.6     130.9    55.9
+channel switch (ohm)            at most 300    91.8     85.3     140.1    57.7
+charge on the load (fC)                        7.35     6.97     7.38     7.13
+its span over the range (fC)                   2.37     2.66     2.23     2.23
+ph1e lead (ps)                  at least 150   647      827      824      495
+channel lead (ps)               at least 150   811      970      1124     559
+S_fb plate release (ps)         at least 150   442      498      666      271
+ch1 and ch2 lead (ps)                          303      376      354      246
+vgs_max_v (V)                                  1.851    1.781    1.770    1.932
+vds_max_v (V)                                  1.850    1.787    1.765    1.945
+switch_vgd_max_v (V)                           1.869    1.814    1.838    1.907
+vddd power (mW)                                0.090    0.078    0.080    0.100
+==============================  =============  =======  =======  =======  =======
 
 Known limits
 ------------
 
-LIMITS
+At every corner the stress figures stand above the supply for tens of picoseconds at switch edges,
+by up to 0.06 V at ff_cold (Device stress above, and ``switch_stress`` in ``signoff/pending``).
+Inner nodes of the drivers that the bench does not read go further, up to 2.45 V on ``ph2_d2`` of
+the hold driver at ff_cold.
 
 A 10 ps time step stalled both switch benches at 48.875 ns, so they run with a 25 ps largest step, on
 whose grid every source edge lies.

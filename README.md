@@ -54,17 +54,15 @@ that the loop bench can open both loops outside the drawn core.
 
 The datasheet, with pins, timing, power and plots, is `doc/datasheet.rst`.
 
-Figures of one clean-clone `.ci/run` on 2026-12-21, on commit 233d7a1, with
-the machine running nothing else. The commits after it change documents,
-comments, the loading of scripts in the unit tests and `signoff/pending`.
-The loop and settle decks also write the data of the datasheet's plots now,
-and a tt run of each printed the same figures as that run. The circuits are
-as in that run. `signoff run signoff/arasha.toml` ended in
-`SIGNOFF OPEN`: every row that has a bench is met at every corner, and what
-failed is on the pending list (the model, the logic bench and the flow, not
-built yet). `signoff run signoff/arasha_core.toml` ended in `SIGNOFF PASS`
-(DRC, LVS, extraction, the core's start-up rows at the four corners, and the
-layout fault caught). The start-up fault was caught.
+Figures of one clean-clone `.ci/run` on 2026-12-21, on commit a834fc6. The
+commits after it change documents and `signoff/pending` alone.
+`signoff run signoff/arasha.toml` ended in `SIGNOFF PASS` and
+`signoff run signoff/arasha_core.toml` in `SIGNOFF PASS` (DRC, LVS,
+extraction, the core's start-up rows at the four corners, and the layout
+fault caught). Every row of both configurations is met at every corner, with
+the goal that the model agrees with the transistors within 3 dB, and the
+start-up, model and logic faults were caught. What stays open is listed in
+`signoff/pending`: the device stress at the switch edges and the CI time.
 
 Every bench of `signoff/arasha.toml` simulates the extracted netlist of the
 drawn core (capacitance only, with each device's fingers merged, see
@@ -75,32 +73,35 @@ schematic" for every row, because the buffers, switches and phase generator
 are not drawn. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C),
 ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C).
 
-| figure | limit | tt | ss_cold | ss_hot | ff_cold | netlist of the core |
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-| SFDR, 9.375 MHz at 40 MS/s (dB) | at least 60 | 83.3 | 73.4 | 73.7 | 101.2 | extracted |
-| output, differential (Vpp) | at least 1.0 | 1.050 | 1.058 | 1.050 | 1.051 | extracted |
-| hold error (% of 1 V) | at most 0.1 | 0.0008 | 0.0048 | 0.0070 | 0.0004 | extracted |
-| hold-loop phase margin (deg) | at least 55 | 84.0 | 85.7 | 85.2 | 83.5 | extracted |
-| common-mode loop phase margin (deg) | at least 55 | 71.6 | 73.6 | 73.3 | 69.6 | extracted |
-| hold-loop unity-gain frequency (MHz) | | 150 | 123 | 124 | 181 | extracted |
-| headroom, worst of -40 C, 85 C, 1.71 V, 1.89 V (V) | at least 0.05 | 0.082 | 0.080 | 0.080 | 0.076 | schematic |
-| channel offset, worst of 16 mismatch samples (mV) | at most 3 | 0.24 | | | | extracted |
-| bias error 1 us after enable or a 10 us ramp (%) | at most 5 | below 2.1e-9 | below 2.1e-9 | below 2.1e-9 | below 2.1e-9 | extracted |
-| S_fb plate release after the channel gate (ps) | at least 150 | 442 | 498 | 666 | 271 | extracted |
-| opamp outputs against vcmo between holds (V) | at most 0.2 | 0.110 | 0.098 | 0.105 | 0.110 | extracted |
-| lowest hold node between holds (V) | at least 0 | 0.145 | 0.102 | 0.136 | 0.188 | extracted |
-| drift of a held sample on CL (mV) | at most 0.2 | 0.0091 | 0.0038 | 0.0064 | 0.0110 | extracted |
-| supply power (mW) | at most 28 | 6.91 | 4.38 | 6.38 | 7.08 | extracted |
+| SFDR, 9.375 MHz at 40 MS/s (dB) | at least 60 | 81.2 | 73.4 | 73.1 | 99.0 | extracted core |
+| output, differential (Vpp) | at least 1.0 | 1.050 | 1.057 | 1.050 | 1.051 | extracted core |
+| hold error (% of 1 V) | at most 0.1 | 0.0013 | 0.0072 | 0.0086 | 0.0005 | extracted core |
+| hold-loop phase margin (deg) | at least 55 | 83.2 | 84.9 | 84.1 | 83.1 | extracted core |
+| common-mode loop phase margin (deg) | at least 55 | 72.3 | 74.2 | 74.0 | 70.5 | extracted core |
+| hold-loop unity-gain frequency (MHz) | | 139 | 115 | 116 | 168 | extracted core |
+| headroom, worst of -40 C, 85 C, 1.71 V, 1.89 V (V) | at least 0.05 | 0.070 | 0.061 | 0.061 | 0.080 | schematic cells |
+| channel offset, worst of 16 mismatch samples (mV) | at most 3 | 0.17 | | | | extracted core |
+| bias error 1 us after enable or a 10 us ramp (%) | at most 5 | below 2.6e-9 | below 2.3e-9 | below 2.4e-9 | below 2.5e-9 | extracted core |
+| S_fb plate release after the channel gate (ps) | at least 150 | 442 | 498 | 666 | 271 | schematic |
+| opamp outputs against vcmo between holds (V) | at most 0.2 | 0.093 | 0.083 | 0.092 | 0.095 | extracted core |
+| lowest hold node between holds (V) | at least 0 | 0.137 | 0.101 | 0.113 | 0.188 | extracted core |
+| drift of a held sample on CL (mV) | at most 0.2 | 0.0086 | 0.0036 | 0.0060 | 0.0106 | extracted core |
+| supply power (mW) | at most 28 | 6.96 | 4.41 | 6.43 | 7.13 | extracted core |
+| model SFDR, 64 points, noise off (dB) | at least 57 | 79.4 | | | | model |
+| model against transistors, SFDR (dB) | at most 3 | 1.75 | | | | model, extracted core |
+| model SNDR, 1024 points, kT/C noise on (dB) | at least 58 (stretch) | 66.4 | | | | model |
+| logic bench failures, reset test unknown outputs | 0 | 0, 0 | | | | RTL |
+| flow setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.181, 0.192 | | | | flow |
+| flow route violations | 0 | 0 | | | | flow |
 
-The power row stands at tt alone; the other corners' power is printed by the
-same tone runs. The switch, timing, buffer and phase-generator rows are all
-met at every corner (`build/signoff/arasha/spec/table.md` of a run holds them
-all). The crossings of `make crossings`, with the hold error at nine
-crossings and the offset at ss_cold and ff_cold, are in `doc/crossings.rst`.
-The real-number model is not built yet in that run, so its rows stand in
-`signoff/pending`, with the crossing gaps. The logic bench of the phase
-generator and its layout by the OpenROAD flow were added after that run, and
-their figures are in `doc/logic.rst` and `doc/flow.rst`.
+The power, model, logic and flow rows stand at tt alone; the other corners'
+power is printed by the same tone runs. The switch, timing, buffer and
+phase-generator rows are all met at every corner (`doc/datasheet.rst` and
+`build/signoff/arasha/spec/table.md` of a run hold them all). The crossings of
+`make crossings` are in `doc/crossings.rst`, the model in `doc/model.rst`, the
+logic bench in `doc/logic.rst` and the flow in `doc/flow.rst`.
 
 ## Drawn core
 
@@ -110,37 +111,42 @@ netlist in place of its three schematics. The headroom bench alone reads the
 three schematic cells, because device parameters such as Vdsat cannot be
 reached in the extraction. `signoff/arasha_core.toml` judges DRC, LVS,
 extraction, the start-up bench of the core alone with its loads as kit
-devices, and the layout fault. The drawn core takes 29663 um². The floor
+devices, and the layout fault. The drawn core takes 37252 um². The floor
 plan, the matching, the labelled nets and the extracted wire loads are in
 `doc/layout.rst`, and a picture is in `doc/arasha_core.png`.
 
 ![arasha_core](doc/arasha_core.png)
 
-Time of each bench in the clean-clone run above (commit 233d7a1), seven
+Time of each bench in the clean-clone run above (commit a834fc6), seven
 single-threaded simulations side by side for the models configuration and one
-for the drawn core's. The whole `.ci/run` took 2197 s (36.6 minutes) of wall
-time, against the specification's aim of 30; the spec stage of
-`signoff/arasha.toml` took 2157 s of it.
+for the drawn core's. The whole `.ci/run` took 2368 s (39.5 minutes) of wall time, against
+the specification's aim of 30 minutes; the spec stage of
+`signoff/arasha.toml` took 2064 s (34.4 minutes) of it and the fault stage
+260 s. Simulations of other work, up to two at a time, shared the machine
+during part of the run.
 
 | bench | what it runs | one run | all runs, CPU min |
 |---|---|---|---|
-| tone | 64 samples after 150 ns, whole SHA, extracted core | 31 to 36 min | 135 |
-| settle | two whole SHAs, 232 ns, extracted core | 12 to 13.5 min | 50 |
-| offset | whole SHA, 170 ns, 16 mismatch samples at tt | 3 to 3.7 min | 54 |
-| loop, headroom, startup, switches, timing, buffer, phases | short benches | under a minute | 8 |
-| start-up fault | rebuild of the patched core, start-up at four corners | 21 s in all | |
+| tone | 64 samples after 150 ns, whole SHA, extracted core | 28.5 to 31.8 min | 119 |
+| settle | two whole SHAs, 232 ns, extracted core | 10.5 to 12.9 min | 47 |
+| offset | whole SHA, 170 ns, 16 mismatch samples at tt | 2.5 to 3.5 min | 47 |
+| model | ramp through the whole SHA, tracking, loop, noise and slew runs, then the model in Icarus | 5.0 min | 5 |
+| flow | ORFS on the phase generator, slow and fast corners | 2.9 min | 3 |
+| loop, headroom, startup, switches, timing, buffer, phases, logic | short benches | under a minute | 7 |
+| fault stage | the start-up, model and logic faults, each rebuilt and rerun at its row's corners | 260 s in all | |
 | drawn core | DRC, LVS, extraction, start-up at four corners, layout fault | about 3.5 min in all | |
 
 The times are wall times of runs that shared the machine; a tone run takes
 about 1.9 times as long beside seven other simulations as beside one
-(a 200 ns slice at tt on the schematic core, 158 s against 85 s). About 250 CPU minutes
-of such runs on seven cores cannot finish in 30 minutes. What was tried, with
-its figure, is in the `ci_time` row of `signoff/pending`.
+(a 200 ns slice at tt on the schematic core, 158 s against 85 s). About 230 CPU
+minutes of such runs on seven cores cannot finish in 30 minutes. What was
+tried, with its figure, is in the `ci_time` row of `signoff/pending`.
 
 In a profile of a 40 ns slice of the tone bench on the schematic core, about
 four fifths of the time went into the 334 transistors of the phase generator.
 The tone deck keeps `reltol=1e-4`: single tone runs at tt on commit 233d7a1
-with 3e-4 and 1e-3 gave 81.2 and 73.5 dB of SFDR against the 83.3 dB above,
+(before the bias and cascode changes) with 3e-4 and 1e-3 gave 81.2 and 73.5
+dB of SFDR against 83.3 dB at 1e-4,
 so a looser tolerance puts numerical error into the record. A run with 3e-5
 gave 83.0 dB and took 48 minutes alone, so 1e-4 is within 0.3 dB of a
 tolerance three times tighter.
