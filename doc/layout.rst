@@ -11,10 +11,11 @@ writes the flat extracted netlist to ``build/extracted/arasha_core.spice``
 ``signoff/arasha_core.toml`` simulate that netlist as it is.
 
 Magic extracts each finger of a drawn array as a transistor of its own, so that
-netlist holds 238 transistors where the three schematics hold 53, and a
-whole-SHA transient cost about 1.45 times as much as on the schematic core
-(a 200 ns slice of the tone bench at tt, 229 s against 158 s, both runs side by
-side on a loaded machine). ``make extract`` therefore also writes
+netlist holds 274 transistors where the three schematics hold 53 (on commit
+80255e1), and a whole-SHA transient cost about 1.45 times as much as on the
+schematic core (a 200 ns slice of the tone bench at tt, 229 s against 158 s,
+both runs side by side on a loaded machine, with the core as it was drawn on
+commit 233d7a1). ``make extract`` therefore also writes
 ``build/extracted/arasha_core.merged.spice`` with ``scripts/merge_fingers.py``,
 and the benches of ``signoff/arasha.toml`` simulate that one (its ``extracted``
 key). It is the same netlist with the parallel fingers of each device (same
