@@ -62,7 +62,9 @@ extraction, the core's start-up rows at the four corners, and the layout
 fault caught). Every row of both configurations is met at every corner, with
 the goal that the model agrees with the transistors within 3 dB, and the
 start-up, model and logic faults were caught. What stays open is listed in
-`signoff/pending`: the device stress at the switch edges and the CI time.
+`signoff/pending`: the device stress at the switch edges and the CI time,
+each after three recorded attempts. signoff judges neither, so neither
+shows in its verdict.
 
 Every bench of `signoff/arasha.toml` simulates the extracted netlist of the
 drawn core (capacitance only, with each device's fingers merged, see
