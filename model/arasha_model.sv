@@ -1,7 +1,7 @@
 `timescale 1ps / 1fs
 
 // each held sample, computed as the hold starts:
-//   u    = x - (tau0 + tau2*x^2)*dx/dt + kappa*x*(dx/dt)^2        tracking of buffer and S_in
+//   u    = x - (tau0 + tau2*x^2)*dx/dt                              tracking of buffer and S_in
 //   y    = offset[k] + gain[k]*u + cubic[k]*u^3                      channel k, from the slow ramp
 //   r    = gain[k]*dx/dt*precharge_lag                                precharge residue
 //   e    = r settled for hold_time at the loop's time constant, slew-limited
@@ -15,7 +15,6 @@ module arasha_model #(
     parameter real CUBIC2 = 0.0,
     parameter real TAU0 = 0.0,            // s
     parameter real TAU2 = 0.0,            // s/V^2
-    parameter real KAPPA = 0.0,           // s^2/V^2
     parameter real PRECHARGE_LAG = 0.0,   // s, S_top opening to S_pre opening
     parameter real HOLD_TIME = 9.0e-9,    // s, S_fb closing to the channel switch opening
     parameter real LOOP_UGF = 150.0e6,    // Hz
@@ -72,7 +71,7 @@ module arasha_model #(
     always @(negedge ph1) begin
         real x, u, y, residue, noise;
         x = vin;
-        u = x - (TAU0 + TAU2 * x * x) * slope + KAPPA * x * slope * slope;
+        u = x - (TAU0 + TAU2 * x * x) * slope;
         noise = NOISE_RMS * $dist_normal(seed, 0, 1000000) / 1.0e6;
         if (ph3) begin
             y = OFFSET1 + GAIN1 * u + CUBIC1 * u * u * u;

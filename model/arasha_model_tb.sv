@@ -14,7 +14,6 @@ module arasha_model_tb #(
     parameter real CUBIC2 = 0.0,
     parameter real TAU0 = 0.0,
     parameter real TAU2 = 0.0,
-    parameter real KAPPA = 0.0,
     parameter real PRECHARGE_LAG = 0.0,
     parameter real HOLD_TIME = 9.0e-9,
     parameter real LOOP_UGF = 150.0e6,
@@ -44,7 +43,7 @@ module arasha_model_tb #(
     arasha_model #(
         .OFFSET1(OFFSET1), .GAIN1(GAIN1), .CUBIC1(CUBIC1),
         .OFFSET2(OFFSET2), .GAIN2(GAIN2), .CUBIC2(CUBIC2),
-        .TAU0(TAU0), .TAU2(TAU2), .KAPPA(KAPPA),
+        .TAU0(TAU0), .TAU2(TAU2),
         .PRECHARGE_LAG(PRECHARGE_LAG), .HOLD_TIME(HOLD_TIME),
         .LOOP_UGF(LOOP_UGF), .LOOP_GAIN(LOOP_GAIN), .SLEW(SLEW),
         .NOISE_RMS(NOISE_RMS), .SEED(SEED)

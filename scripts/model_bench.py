@@ -8,7 +8,6 @@ import re
 import subprocess
 import sys
 
-import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fft  # noqa: E402
@@ -18,7 +17,6 @@ from model_fit import FitError  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = ["ramp", "track", "loop", "noise", "slew"]
 TONE = 9.375e6
-SAMPLE_RATE = 40e6
 RECORDS = {"short": (64, 15, False), "long": (1024, 239, True)}
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE)
 
@@ -150,7 +148,6 @@ def run_model(parameters, folder, points, tone_bin, noise, seed=1):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--parameters", help="skip the block runs and read this parameter table")
-    parser.add_argument("--long-only", action="store_true", help="the 1024-point record alone")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
@@ -171,17 +168,14 @@ def main(argv=None):
 
         figures = {}
         for name, (points, tone_bin, noise) in RECORDS.items():
-            if args.long_only and name == "short":
-                continue
             samples = run_model(parameters, folder, points, tone_bin, noise)
             figures[name] = fft.analyse(samples, tone_bin)
     except (FitError, fft.RecordError) as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1
 
-    if "short" in figures:
-        print(f"sfdr_db = {figures['short']['sfdr_db']:.3f}")
-        print(f"hd3_dbc = {figures['short']['hd3_dbc']:.3f}")
+    print(f"sfdr_db = {figures['short']['sfdr_db']:.3f}")
+    print(f"hd3_dbc = {figures['short']['hd3_dbc']:.3f}")
     print(f"sndr_db = {figures['long']['sndr_db']:.3f}")
     print(f"noise_uv = {parameters['NOISE_RMS'] * 1e6:.2f}")
     print(f"gain1 = {parameters['GAIN1']:.6f}")

@@ -144,14 +144,6 @@ def fit_tracking(time, signal, sampled, frequency):
     }
 
 
-def loop_time_constant(loop_gain_db, loop_ugf_hz):
-    """Closed-loop time constant of a one-pole loop with dc gain T0 and crossover ugf."""
-    if loop_ugf_hz <= 0:
-        raise FitError(f"loop unity-gain frequency {loop_ugf_hz} Hz")
-    dc_gain = 10 ** (loop_gain_db / 20)
-    return dc_gain / (1 + dc_gain) / (2 * math.pi * loop_ugf_hz)
-
-
 def noise_estimate(temperature_c, sampling_farad, buffer_density, tau0, gain, hold_noise):
     """Differential rms noise of a held sample: kT/C of both sampling capacitors and
     the buffers' white noise through the tracking bandwidth, at the output, added in

@@ -130,11 +130,6 @@ def test_bad_log_fails(name, message):
         fit.read_figures(CASES / name, ["loop_gain_db", "loop_ugf_hz", "hold_noise_v"])
 
 
-def test_loop_time_constant():
-    # 40 dB and 150 MHz: 1.0610 ns times 100/101
-    assert fit.loop_time_constant(40.0, 150e6) == pytest.approx(1.0505e-9, rel=1e-3)
-
-
 def test_noise_of_capacitors_alone():
     # 2kT/C of 1 pF at 27 C is 91.0 uV rms, and no buffer or hold noise adds
     rms = fit.noise_estimate(27.0, 1e-12, 0.0, 0.4e-9, 1.0, 0.0)
