@@ -55,7 +55,11 @@ that the loop bench can open both loops outside the drawn core.
 The datasheet, with pins, timing, power and plots, is `doc/datasheet.rst`.
 
 Figures of one clean-clone `.ci/run` on 2026-12-21, on commit a834fc6. The
-commits after it change documents and `signoff/pending` alone.
+commits after it change documents and `signoff/pending`, and one removes
+unused code from the model (an in-phase term that was always zero, an unused
+option and a Python copy of the loop time constant); rerun from that run's
+parameter table, the model prints the same 79.404 dB and 66.406 dB, and the
+unit tests pass. `.ci/run` was not run again after it.
 `signoff run signoff/arasha.toml` ended in `SIGNOFF PASS` and
 `signoff run signoff/arasha_core.toml` in `SIGNOFF PASS` (DRC, LVS,
 extraction, the core's start-up rows at the four corners, and the layout
