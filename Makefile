@@ -8,9 +8,11 @@ LEAVES := arasha_buffer arasha_opamp arasha_cmfb arasha_bias arasha_bootstrap ar
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
+# TEMP and VDD, when given, override the corner's own
 CORNER ?= tt
-TEMP ?= 27
-VDD ?= 1.8
+TEMP ?=
+VDD ?=
+AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
 .PHONY: all netlists layout extract layout-png plots corner bench fft model-long flow test check pending crossings logic
 all: netlists phases layout $(BUILD)/extracted/arasha_core.merged.spice
@@ -71,8 +73,8 @@ corner:
 	@test -n "$(SIGNOFF_CORNER)" || { echo "unknown corner '$(CORNER)': use tt, ss, ff, ss_cold, ss_hot or ff_cold" >&2; exit 2; }
 
 bench: corner all
-	signoff sim $(CONFIG) settle --corner $(SIGNOFF_CORNER) --at temp=$(TEMP) --at vdd=$(VDD)
-	signoff sim $(CONFIG) tone --corner $(SIGNOFF_CORNER) --at temp=$(TEMP) --at vdd=$(VDD)
+	signoff sim $(CONFIG) settle --corner $(SIGNOFF_CORNER) $(AT)
+	signoff sim $(CONFIG) tone --corner $(SIGNOFF_CORNER) $(AT)
 
 # the newest tone record that signoff left
 fft:
@@ -83,8 +85,8 @@ fft:
 # block runs at a corner, the model fitted to them, and its 1024-point record with noise
 model-long: corner all
 	@mkdir -p $(BUILD)/model-long
-	signoff sim $(CONFIG) model --corner $(SIGNOFF_CORNER) --at temp=$(TEMP) --at vdd=$(VDD) \
-	  --out $(BUILD)/model-long/$(CORNER)_$(TEMP)_$(VDD)
+	signoff sim $(CONFIG) model --corner $(SIGNOFF_CORNER) $(AT) \
+	  --out $(BUILD)/model-long/$(CORNER)$(if $(TEMP),_$(TEMP))$(if $(VDD),_$(VDD))
 
 # crossings that the sign-off corners leave out, outside CI; a missed row is reported, then fails the target
 CROSSINGS := ff_hot,ss_cold_plow,ss_hot_plow,ff_cold_phigh,ff_hot_phigh,sf_cold,sf_hot,fs_cold,fs_hot,fs_hot_plow
@@ -111,17 +113,14 @@ flow:
 test:
 	python3 -m pytest -q tests
 
-# the drawn core's configuration runs on one core beside the models configuration,
-# so that no more simulations run than there are cores, and its log follows
-MODEL_CORES := $(shell n=$$(nproc); test $$n -gt 1 && echo $$((n - 1)) || echo 1)
+# every core goes to one configuration at a time, the short analog one first, and
+# both run to their verdicts before the status is taken
+CORES := $(shell nproc)
 
 check: all test
-	@mkdir -p $(BUILD)
-	signoff run signoff/arasha_core.toml -j 1 > $(BUILD)/signoff_core.log 2>&1 & core=$$!; \
-	signoff run $(CONFIG) -j $(MODEL_CORES); models=$$?; \
-	wait $$core; core_status=$$?; \
-	echo "== signoff run signoff/arasha_core.toml"; cat $(BUILD)/signoff_core.log; \
-	test $$models -eq 0 && test $$core_status -eq 0
+	signoff run signoff/arasha_core.toml -j $(CORES); core=$$?; \
+	signoff run $(CONFIG) -j $(CORES); models=$$?; \
+	test $$core -eq 0 && test $$models -eq 0
 
 pending:
 	@cat signoff/pending
