@@ -330,3 +330,31 @@ circuit without the change (``build/sim-st-model-0``). In scratch runs it
 failed with the longer Mreset alone and passed with the longer ``on`` PMOS
 alone, so its operating point is sensitive to small changes in the switches.
 ``switch_stress`` stays in ``signoff/pending``.
+
+Loop transient stopped by the hold inductors
+--------------------------------------------
+
+The first loop bench with held levels ran the transient that finds the levels
+with the AC copy's 1 MH hold inductors in the circuit. At ss_hot and ff_cold
+ngspice stopped at the first time step ("Timestep too small; initial
+timepoint", ``signoff sim signoff/arasha.toml loop --corner
+tt,ss_cold,ss_hot,ff_cold``), while the same deck with 1 Mohm in place of the
+inductors ran. The holds are now at 1 nH during the transient and at 1 MH for
+the operating point and the AC runs (``hold_inductance``).
+
+First hold after the operating point
+------------------------------------
+
+The first transient of the held levels sampled the bottom level in the first
+channel 1 period after the operating point. Its vop came out 15 mV (tt) and
+133 mV (ss_cold) away from the mirror image of the top level's von, which a
+settled SHA gives. The run now starts with a channel 2 period, and the three
+levels are mirror images within 1.3 mV at every corner.
+
+Worst of three levels read 1 degree
+-----------------------------------
+
+The first worst-of-levels code of the loop bench defined its minimum as
+``lower(a, b)``. On the test case, whose circuit has a node named ``a``, it
+returned 1 degree for every margin, because ngspice took the node's vector for
+the argument. The arguments are now ``first`` and ``second``.

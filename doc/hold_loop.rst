@@ -11,28 +11,38 @@ non-dominant pole of the common-mode loop.
 Loop bench
 ----------
 
-``bench/loop.sp`` builds the hold configuration of ``bench/hold.spice`` four
-times: ``arasha_core``, both switch blocks with the phases held in hold and
-channel 1 on, the input buffers at the input common mode through 50 ohm, Cs,
-Co and both channels' loads. Each copy has the opamp outputs (``outp``,
-``outn``) apart from the CMFB inputs and the tops of Co (``cmp``, ``cmn``), so
-both loops are opened ahead of the CMFB and Co. Two copies take a
-differential voltage and current injection, and two take a common-mode pair.
-The return ratio comes from the two injections, so the loading of the break
-point is kept on both sides.
+``bench/loop.sp`` builds the hold configuration of ``bench/hold.spice`` once:
+``arasha_core``, the switch block with the phases held in hold and channel 1
+on, the input buffers through 50 ohm, Cs, Co and both channels' loads. The
+copy has the opamp outputs (``outp``, ``outn``) apart from the CMFB inputs and
+the tops of Co (``cmp``, ``cmn``), so both loops are opened ahead of the CMFB
+and Co. Four AC runs of the same copy take a differential voltage injection, a
+differential current injection and the common-mode pair of each. The return
+ratio comes from the two injections, so the loading of the break point is kept
+on both sides.
 
-In hold the Cs top plates and the output nodes hold only charge. A 1 MH
-inductor to a fixed level stands for it in the operating point and is open at
-every frequency of the sweep. The top plates are tied to ``vcmi``. vop and von
-are tied to vssa, because a static phase cannot bootstrap. With vop at 0 V a
-gate at vddd is exactly the bootstrapped gate of a 0 V signal. The body
-effect at the real signal level (0.6 V to 1.35 V) raises the on-resistance in
-the SHA above the bench's value, so the bench reads the lower margin (see the
-section on the channel switch zero below).
+In hold the Cs top plates, the output nodes and the bootstrapped gates carry
+only charge, and a DC operating point leaves every bootstrap capacitor open.
+The bench therefore takes the hold from a transient first.
+``bench/hold_levels.spice`` runs a second copy with its phases from kit
+inverters and its real bootstraps for six 25 ns periods. After one period of
+channel 2, three channel 1 periods sample the input at the bottom of its
+range, at mid-scale and at the top (0.3 V and 0.3 V plus or minus 0.275 V on
+each side, the drive of the tone bench), with a channel 2 period between them
+so that the channel 1 bootstrap recharges as it does in the SHA. Late in each
+hold it reads vop and von, the S_fb and S_ch1 gates and the top and bottom
+plates of their bootstrap capacitors. Each of these nodes of the AC copy is
+then tied to its value through a 1 MH inductor, as are the top plates to
+``vcmi``. The inductor makes the operating point exact whatever the leakage
+and is open at every frequency of the sweep, where the bootstraps follow the
+signal. The loop runs at each of the three levels (the p output node at
+0.60 V, 0.86 V and 1.13 V at tt), and the rows take the worst.
 
-The bench stops without figures when the core is not biased, when vop or von
-is more than 20 mV from vssa, or when S_fb or S_ch1 has less than 0.1 V of
-overdrive in the operating point.
+The bench stops without figures when the transient did not read every node at
+every level, when a gate was lifted by less than half the supply above its
+output node, when the core is not biased, when the p output node spans less
+than 0.4 V over the three levels, or when S_fb or S_ch1 has less than 0.1 V of
+overdrive at a level.
 
 .. list-table::
    :header-rows: 1
@@ -41,21 +51,70 @@ overdrive in the operating point.
      - reads
    * - ``pm_deg``
      - 180 degrees plus the phase of the differential return ratio at its
-       unity-gain frequency
-   * - ``ugf_mhz``
-     - unity-gain frequency of the differential return ratio
-   * - ``dc_gain_db``
-     - differential return ratio at 10 kHz
-   * - ``cm_pm_deg``, ``cm_ugf_mhz``, ``cm_dc_gain_db``
+       unity-gain frequency, the worst of the three levels
+   * - ``cm_pm_deg``
      - the same for the common-mode return ratio
+   * - ``ugf_mhz``, ``cm_ugf_mhz``
+     - unity-gain frequencies of the two return ratios at mid-scale
+   * - ``dc_gain_db``
+     - differential return ratio at 10 kHz, at mid-scale
 
-The model takes ``ugf_mhz`` and ``dc_gain_db`` from this bench.
+The model's loop run (``bench/model/loop.sp``) and its noise run
+(``bench/model/noise.sp``) take the same hold at mid-scale.
 
-Results
--------
+Levels
+------
 
-Schematic netlist, ``signoff sim signoff/arasha.toml loop --corner CORNER``
-and the same for the ``settle`` bench. The last column is ff_cold run with
+``signoff sim signoff/arasha.toml loop --corner tt,ss_cold,ss_hot,ff_cold`` on
+the extracted core, commit efa68b6 with the bench of this section. The margins
+change by less than 0.1 degree from level to level, because the bootstrapped
+switches keep about 1 V of overdrive over the range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - p output node at the three levels (V)
+     - ``pm_deg``
+     - ``cm_pm_deg``
+     - ``ugf_mhz``
+     - ``dc_gain_db``
+   * - tt
+     - 0.599, 0.860, 1.125
+     - 83.47
+     - 72.45
+     - 140.6
+     - 41.96
+   * - ss_cold
+     - 0.725, 1.002, 1.268
+     - 84.92
+     - 74.21
+     - 116.4
+     - 42.60
+   * - ss_hot
+     - 0.609, 0.872, 1.136
+     - 84.63
+     - 74.22
+     - 117.2
+     - 42.00
+   * - ff_cold
+     - 0.591, 0.853, 1.118
+     - 83.06
+     - 70.45
+     - 169.9
+     - 41.93
+
+The bench before it held vop and von at vssa with the gates at vddd, the
+switches' best point, and read 83.2, 84.9, 84.1 and 83.1 degrees and 72.3,
+74.2, 74.0 and 70.5 degrees of common-mode margin (clean-clone run on commit
+a834fc6).
+
+Schematic core
+--------------
+
+Schematic netlist before the core was drawn, with the earlier bench (vop and
+von at vssa), ``signoff sim signoff/arasha.toml loop --corner CORNER`` and the
+same for the ``settle`` bench. The last column is ff_cold run with
 ``--at temp=85 --at vdd=1.71``.
 
 .. list-table::
@@ -158,18 +217,17 @@ signoff/arasha.toml loop --corner ss_cold``.
    * - the same, S_ch1 and S_fb bypassed
      - -20.0
      - 87.7
-   * - present core and bench
+   * - schematic core, vop at vssa
      - -19.7
      - 87.2
-   * - present core and bench, S_ch1 bypassed
+   * - schematic core, vop at vssa, S_ch1 bypassed
      - -20.1
      - 84.2
 
 Bypassing S_ch1 alone removes the flattening and 18 degrees of margin.
-Bypassing S_fb alone removes a third of it. The present bench drives the
-switches to 76 ohm at ss_cold, so the zero lies near 2.1 GHz and adds about
-3 degrees. In the SHA the bootstrapped switches sit at the signal level, and
-the ``switches`` bench holds S_fb and S_ch below 300 ohm (rows
-``switch_ron_fb`` and ``switch_ron_ch``), so the zero of the real loop lies
-between about 530 MHz and the bench's 2.1 GHz, and the real margin is at least
-the bench's. The ``settle`` bench, not the margin, shows how the loop settles.
+Bypassing S_fb alone removes a third of it. With vop at vssa the earlier
+bench drove the switches to 76 ohm at ss_cold, which put the zero near
+2.1 GHz. The bench now holds the bootstrapped gates at the levels of a real
+hold, where S_fb and S_ch1 read 82 ohm to 88 ohm at tt over the three levels
+(from the bench's log), so the zero lies near 1.9 GHz and adds about 4 degrees
+at the 141 MHz crossover. The ``settle`` bench, not the margin, shows how the loop settles.

@@ -211,8 +211,8 @@ At ss the model is within 1.5 dB of the transistors. At ff_cold both are far
 above the limit, and the model's HD3 (-93.0 dBc) is the static ramp's cubic
 term, which at that level is set by a few microvolts in each held sample.
 
-Planted fault
--------------
+Planted faults
+--------------
 
 ``tests/faults/model_sin_gate.patch`` wires the gates of S_in to the plain
 phase ``on1`` instead of their bootstrap outputs. With a gate at vddd, S_in
@@ -222,3 +222,16 @@ cubic term at -0.29 /V² (channel 1), and the tone bench read 29.3 dB, both
 far below the 57 dB and 60 dB rows. The runs were ``signoff sim`` of the
 ``model`` and ``tone`` benches at tt on a clone of commit 3577092 with the
 patch applied and ``make`` run.
+
+The first fault moves the transistors and the model together, so it shows the
+57 dB row catching a broken model, not the 3 dB agreement catching an
+optimistic one. ``tests/faults/model_fit_cubic.patch`` makes each channel's
+static fit keep only its offset and gain, with a cubic term of zero. Its
+parameter table from the model bench at tt on commit efa68b6
+(``build/sim-model-levels``), with CUBIC1 and CUBIC2 set to zero and run again
+through ``scripts/model_bench.py --parameters``, gave 99.8 dB of SFDR against
+79.4 dB with the fitted terms (-1.46e-3 and -1.24e-3 /V²). The model's row
+still holds there, and only its agreement with the transistors fails. A fault
+that reruns the model and the tone is too long for CI, so the fault is judged
+by the fit's own tests (``tests/test_model_fit.py``), whose known-cubic case
+fails under the patch.
