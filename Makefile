@@ -14,7 +14,7 @@ TEMP ?=
 VDD ?=
 AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: all netlists layout extract layout-png plots corner bench fft model-long flow test check pending crossings logic
+.PHONY: all netlists layout extract layout-png plots corner bench fft model-long flow test check pending crossings interface logic
 all: netlists phases layout $(BUILD)/extracted/arasha_core.merged.spice
 
 include mk/phases.mk
@@ -101,6 +101,11 @@ crossings: all
 	  --out $(BUILD)/crossings/offset > $(BUILD)/crossings/offset.log 2>&1; echo $$? > $(BUILD)/crossings/offset.status
 	@grep -h '^row' $(BUILD)/crossings/corners.log $(BUILD)/crossings/offset.log
 	@test "$$(cat $(BUILD)/crossings/corners.status $(BUILD)/crossings/offset.status)" = "$$(printf '0\n0')"
+
+# interface timing of the datasheet at the four corners, outside CI
+interface: all
+	signoff sim bench/interface.toml enable --corner tt,ss_cold,ss_hot,ff_cold -j $(JOBS) \
+	  --out $(BUILD)/interface
 
 # testbenches of the phase generator's RTL in Icarus
 logic:
