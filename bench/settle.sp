@@ -2,6 +2,7 @@ arasha settle: a full-scale edge through mid-scale at the sampling instant, norm
 .option num_threads=1 reltol=1e-4 method=gear
 .include spice/arasha_core.spice
 .include spice/arasha.spice
+.include bench/cosim/arasha_phases_cosim.spice
 .param vcmin=0.3 tclk=3.125n
 * sampling instant of period 4, and the edge at 63 mV/ns differential through it
 .param tsample=112.85n slope=63e6 span=1.1
@@ -29,8 +30,10 @@ vinn sinn 0 pwl(0 {vcmin+span/4} {t1} {vcmin+span/4} {t2} {vcmin-span/4})
 rinp sinp inp 50
 rinn sinn inn 50
 
-xa inp inn clka rst_n en a1p a1n a2p a2n ach1 ach2 vdda vssa vddd vssd arasha
-xb inp inn clkb rst_n en b1p b1n b2p b2n bch1 bch2 vdda vssa vddd vssd arasha
+* both counters run in one icarus instance
+xphases clka clkb rst_n en pha1 pha2 pha3 pha4 phb1 phb2 phb3 phb4 vddd vssd arasha_phases_cosim_pair
+xa inp inn pha1 pha2 pha3 pha4 en a1p a1n a2p a2n ach1 ach2 vdda vssa vddd vssd arasha_sha
+xb inp inn phb1 phb2 phb3 phb4 en b1p b1n b2p b2n bch1 bch2 vdda vssa vddd vssd arasha_sha
 
 xca1p a1p vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
 xca1n a1n vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
@@ -46,21 +49,30 @@ cbch1 bch1 vssd 50f
 cbch2 bch2 vssd 50f
 
 .control
-op
-let vsup = v(vdda)
-let vbp0 = v(xa.xcore.vbp)
-let vcm0 = (v(xa.outp) + v(xa.outn))/2
-let idd0 = -vdda#branch
-if (vbp0 > 0.2) & (vbp0 < vsup - 0.5) & (vcm0 > 0.3) & (vcm0 < 1.0) & (idd0 > 2m)
+* with optran deselected a failed operating point stops the run instead of becoming a transient one
+optran 1 1 1 0 10u 0
+save v(a1p) v(a1n) v(b1p) v(b1n) v(pha1) v(pha2) v(pha3) v(pha4) v(phb1) v(phb2) v(phb3) v(phb4)
++ v(xa.vop) v(xa.von) v(xb.vop) v(xb.von) v(xa.xcore.vbp) v(xa.outp) v(xa.outn) v(vdda) vdda#branch
+tran 100p 232n 0 100p
+
+* the icarus counters run for one analysis, so the biased state is read from the first point:
+* reference gate and opamp outputs in range, vdda drawing current, every phase of both copies low
+let vsup = 0
+let vbp0 = 0
+let vcm0 = 0
+let idd0 = 0
+let phase0 = 10
+let vsup = v(vdda)[0]
+let vbp0 = v(xa.xcore.vbp)[0]
+let vcm0 = (v(xa.outp)[0] + v(xa.outn)[0])/2
+let idd0 = -vdda#branch[0]
+let phase0 = v(pha1)[0] + v(pha2)[0] + v(pha3)[0] + v(pha4)[0] + v(phb1)[0] + v(phb2)[0] + v(phb3)[0] + v(phb4)[0]
+if (vbp0 > 0.2) & (vbp0 < vsup - 0.5) & (vcm0 > 0.3) & (vcm0 < 1.0) & (idd0 > 2m) & (phase0 < 0.1*vsup)
   echo "operating point: vbp $&vbp0 V, opamp output common mode $&vcm0 V, vdda current $&idd0 A"
 else
-  echo "not biased: vbp $&vbp0 V, opamp output common mode $&vcm0 V, vdda current $&idd0 A"
+  echo "not biased: vbp $&vbp0 V, opamp output common mode $&vcm0 V, vdda current $&idd0 A, phases $&phase0 V"
   quit 1
 end
-
-save v(a1p) v(a1n) v(b1p) v(b1n) v(xa.ph3) v(xb.ph3) v(xa.ph1) v(xa.vop) v(xa.von) v(xb.vop) v(xb.von)
-+ v(xa.xcore.vbp) v(xa.outp) v(xa.outn) vdda#branch
-tran 100p 232n 0 100p
 let da = v(a1p) - v(a1n)
 let db = v(b1p) - v(b1n)
 
@@ -69,9 +81,9 @@ let db = v(b1p) - v(b1n)
 let tsa = 0
 let tca = 0
 let tcb = 0
-meas tran tsa when v(xa.ph1)=0.9 fall=5
-meas tran tca when v(xa.ph3)=0.9 fall=3
-meas tran tcb when v(xb.ph3)=0.9 fall=3
+meas tran tsa when v(pha1)=0.9 fall=5
+meas tran tca when v(pha3)=0.9 fall=3
+meas tran tcb when v(phb3)=0.9 fall=3
 let lag = tcb - tca
 echo "sampling edge of period 4 at $&tsa s, planned near 112.85 ns"
 echo "channel 1 opened at $&tca s (normal) and $&tcb s (tenfold hold), $&lag s apart"

@@ -2,6 +2,7 @@ arasha tone: 64 coherent samples of 9.375 MHz at 40 MS/s, demultiplexed
 .option num_threads=1 reltol=1e-4 method=gear
 .include spice/arasha_core.spice
 .include spice/arasha.spice
+.include bench/cosim/arasha_phases_cosim.spice
 .param fin=9.375e6 amp=0.275 vcmin=0.3 tclk=3.125n
 
 * supplies, each through its own source so its current can be read
@@ -24,7 +25,8 @@ vinn sinn 0 dc {vcmin} sin({vcmin} {-amp} {fin})
 rinp sinp inp 50
 rinn sinn inn 50
 
-xdut inp inn clk rst_n en out1p out1n out2p out2n ch1 ch2 vdda vssa vddd vssd arasha
+xphases clk rst_n en ph1 ph2 ph3 ph4 vddd vssd arasha_phases_cosim
+xdut inp inn ph1 ph2 ph3 ph4 en out1p out1n out2p out2n ch1 ch2 vdda vssa vddd vssd arasha_sha
 
 * sub-adc sampling capacitors and their clock inputs
 xc1p out1p vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
@@ -35,41 +37,64 @@ cch1 ch1 vssd 50f
 cch2 ch2 vssd 50f
 
 .control
-op
-* the run must start biased: reference gate and opamp outputs in range
-let vsup = v(vdda)
-let vbp0 = v(xdut.xcore.vbp)
-let vcm0 = (v(xdut.outp) + v(xdut.outn))/2
-let idd0 = -vdda#branch
-if (vbp0 > 0.2) & (vbp0 < vsup - 0.5) & (vcm0 > 0.3) & (vcm0 < 1.0) & (idd0 > 1m)
-  echo "operating point: vbp $&vbp0 V, opamp output common mode $&vcm0 V, vdda current $&idd0 A"
-else
-  echo "not biased: vbp $&vbp0 V, opamp output common mode $&vcm0 V, vdda current $&idd0 A"
-  quit 1
-end
-
-save v(out1p) v(out1n) v(out2p) v(out2n) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(xdut.ph4) v(vdda) v(vddd)
-+ vdda#branch vddd#branch v(xdut.xswitches.gch1_p) v(xdut.xswitches.gch2_p)
+* with optran deselected a failed operating point stops the run instead of becoming a transient one
+optran 1 1 1 0 10u 0
+save v(out1p) v(out1n) v(out2p) v(out2n) v(ph1) v(ph2) v(ph3) v(ph4) v(vdda) vdda#branch
++ v(xdut.xswitches.gch1_p) v(xdut.xswitches.gch2_p) v(xdut.xcore.vbp)
 + v(xdut.outp) v(xdut.outn) v(xdut.xcore.vcmo) v(xdut.vop) v(xdut.von) v(xdut.xp) v(xdut.xn) v(xdut.topp) v(xdut.topn)
 tran 100p 1.78u 0 100p
+
+* the icarus counter runs for one analysis, so the biased state is read from the first point:
+* reference gate and opamp outputs in range, vdda drawing current, every phase low under reset
+let vsup = 0
+let vbp0 = 0
+let vcm0 = 0
+let idd0 = 0
+let phase0 = 10
+let vsup = v(vdda)[0]
+let vbp0 = v(xdut.xcore.vbp)[0]
+let vcm0 = (v(xdut.outp)[0] + v(xdut.outn)[0])/2
+let idd0 = -vdda#branch[0]
+let phase0 = v(ph1)[0] + v(ph2)[0] + v(ph3)[0] + v(ph4)[0]
+if (vbp0 > 0.2) & (vbp0 < vsup - 0.5) & (vcm0 > 0.3) & (vcm0 < 1.0) & (idd0 > 1m) & (phase0 < 0.1*vsup)
+  echo "operating point: vbp $&vbp0 V, opamp output common mode $&vcm0 V, vdda current $&idd0 A"
+else
+  echo "not biased: vbp $&vbp0 V, opamp output common mode $&vcm0 V, vdda current $&idd0 A, phases $&phase0 V"
+  quit 1
+end
 let d1 = v(out1p) - v(out1n)
 let d2 = v(out2p) - v(out2n)
 
 * first period of channel 1
-meas tran tp0 when v(xdut.ph3)=0.9 rise=1
+let tp0 = 0
+meas tran tp0 when v(ph3)=0.9 rise=1
 let tfirst = tp0 + 150n
+
+* every sample starts at a sentinel, because a measure that finds nothing keeps the value
+* it had, and the record is written only when all 64 were read
 let rec = vector(64)
+let samples = 0
 let k = 0
 while k < 64
   * each channel is read mid-way through the other channel's period
   let tk = tfirst + k*25n + 32.8125n
+  let s = 10
   if k - 2*floor(k/2) = 0
     meas tran s find d1 at=$&tk
   else
     meas tran s find d2 at=$&tk
   end
+  if s < 10
+    let samples = samples + 1
+  end
   let rec[k] = s
   let k = k + 1
+end
+if (tp0 > 0) & (samples = 64)
+  echo "read 64 samples from $&tfirst s"
+else
+  echo "channel 1 did not turn, or read $&samples of 64 samples: no record"
+  quit 1
 end
 echo "# arasha tone record, differential volts, one sample a line" > tone_record.txt
 let k = 0
@@ -80,13 +105,18 @@ while k < 64
 end
 
 * charge that the channel 1 switch leaves on its load as it opens, mid-record (1 pF load)
-meas tran tch when v(xdut.ph3)=0.9 fall=16
+let tch = 0
+let vbefore = 10
+let vafter = 10
+meas tran tch when v(ph3)=0.9 fall=16
 let tbefore = tch
 let tafter = tch + 2n
 meas tran vbefore find v(out1p) at=$&tbefore
 meas tran vafter find v(out1p) at=$&tafter
-let ch_charge_fc = (vafter - vbefore)*1e3
-echo "ch_charge_fc = $&ch_charge_fc"
+if (tch > tfirst) & (vbefore < 10) & (vafter < 10)
+  let ch_charge_fc = (vafter - vbefore)*1e3
+  echo "ch_charge_fc = $&ch_charge_fc"
+end
 
 * every gap of the record, from ph2 falling to the next ph1 rising: the opamp outputs against
 * vcmo, and the lowest of vop, von, xp, xn, topp and topn
@@ -106,8 +136,8 @@ while k < 64
   let t_sample = 0
   let dev = -1
   let low = 10
-  meas tran t_hold_end when v(xdut.ph2)=0.9 fall=1 td=$&tk
-  meas tran t_sample when v(xdut.ph1)=0.9 rise=1 td=$&t_hold_end
+  meas tran t_hold_end when v(ph2)=0.9 fall=1 td=$&tk
+  meas tran t_sample when v(ph1)=0.9 rise=1 td=$&t_hold_end
   if (t_hold_end > tk) & (t_hold_end < tk + 25n) & (t_sample > t_hold_end) & (t_sample < t_hold_end + 5n)
     meas tran dev max out_dev from=$&t_hold_end to=$&t_sample
     meas tran low min node_low from=$&t_hold_end to=$&t_sample
@@ -141,7 +171,7 @@ foreach channel 1 2
       let low = 10
       meas tran t_open when v(xdut.xswitches.gch{$channel}_p)=$&half_supply fall=1 td=$&tk
       let t_start = t_open + 2n
-      meas tran t_next when v(xdut.$turn)=0.9 rise=1 td=$&t_start
+      meas tran t_next when v($turn)=0.9 rise=1 td=$&t_start
       if (t_open > tk + 15n) & (t_open < tk + 25n) & (t_next > t_start) & (t_next < tk + 52n)
         meas tran held find d{$channel} at=$&t_start
         meas tran high max d{$channel} from=$&t_start to=$&t_next
@@ -170,12 +200,5 @@ if (holds = windows) & (holds > 60)
 else
   echo "found $&holds of $&windows holds"
 end
-
-* supply power over the record
-let tend = tfirst + 64*25n
-let pwr = -(vdda#branch*v(vdda) + vddd#branch*v(vddd))
-meas tran pavg avg pwr from=$&tfirst to=$&tend
-let power_mw = pavg*1e3
-echo "power_mw = $&power_mw"
 .endc
 .end

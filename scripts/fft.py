@@ -59,10 +59,13 @@ def analyse(samples, fundamental=None):
     # DC and the fs/2 bin (the interleaving offset spur) are left out
     band = np.arange(1, length // 2)
 
+    largest = int(band[np.argmax(power[band])])
     if fundamental is None:
-        fundamental = int(band[np.argmax(power[band])])
+        fundamental = largest
     elif fundamental not in band:
         raise RecordError(f"bin {fundamental} is outside 1 to {length // 2 - 1}")
+    elif power[largest] > power[fundamental]:
+        raise RecordError(f"bin {fundamental} is not the fundamental: bin {largest} is larger")
 
     carrier = power[fundamental]
     if carrier == 0:
@@ -92,7 +95,9 @@ def analyse(samples, fundamental=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", nargs="?", help="one sample a line, # starts a comment")
-    parser.add_argument("--bin", type=int, help="bin of the fundamental (default: the largest)")
+    parser.add_argument(
+        "--bin", type=int, help="bin of the fundamental, which must be the largest (default: the largest)"
+    )
     parser.add_argument(
         "--signoff", action="store_true", help="read tone_record.txt in $SIGNOFF_DIR"
     )

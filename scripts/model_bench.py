@@ -21,8 +21,12 @@ RECORDS = {"short": (64, 15, False), "long": (1024, 239, True)}
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE)
 
 
-def run_deck(name, header, netlist, folder):
-    """The deck of bench/model with the corner's models and cells, run in the folder."""
+def deck_text(name, header, netlist):
+    """The deck of bench/model with the corner's models and cells in front.
+
+    ngspice reads a d_cosim .vvp path from the folder that it runs in, and only signoff
+    rewrites $ROOT, so the project's own includes are inlined with $ROOT made absolute.
+    """
     source = os.path.join(ROOT, "bench", "model", f"{name}.sp")
     with open(source) as deck:
         lines = deck.read().splitlines()
@@ -31,10 +35,20 @@ def run_deck(name, header, netlist, folder):
     for line in lines[1:]:
         match = INCLUDE.match(line)
         if match and not os.path.isabs(match.group(2)):
-            line = match.group(1) + os.path.join(ROOT, match.group(2))
-        body.append(line)
-    text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+            path = os.path.join(ROOT, match.group(2))
+            try:
+                with open(path) as included:
+                    body.extend(included.read().replace("$ROOT", ROOT).splitlines())
+            except OSError as error:
+                raise FitError(f"{name}: cannot read {path}: {error.strerror}") from None
+            continue
+        body.append(line.replace("$ROOT", ROOT))
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
+
+def run_deck(name, header, netlist, folder):
+    """The deck of bench/model run in the folder, with its log."""
+    text = deck_text(name, header, netlist)
     deck_path = os.path.join(folder, f"{name}.sp")
     log_path = os.path.join(folder, f"{name}.log")
     with open(deck_path, "w") as deck:

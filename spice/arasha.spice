@@ -1,12 +1,13 @@
 * arasha: precharged, capacitor-coupled sample-and-hold amplifier
-.subckt arasha inp inn clk rst_n en out1p out1n out2p out2n ch1 ch2 vdda vssa vddd vssd
+
+* the sha without its phase generator, which the co-simulated benches drive
+.subckt arasha_sha inp inn ph1 ph2 ph3 ph4 en out1p out1n out2p out2n ch1 ch2 vdda vssa vddd vssd
 
 * input buffers
 xbufp inp bufp vbuf vdda vssa arasha_buffer
 xbufn inn bufn vbuf vdda vssa arasha_buffer
 
-* phases, switches and drivers
-xphases clk rst_n en ph1 ph2 ph3 ph4 vddd vssd arasha_phases
+* switches and drivers
 xswitches ph1 ph2 ph3 ph4 bufp bufn xp xn vop von topp topn vcmi eq
 + out1p out1n out2p out2n ch1 ch2 vddd vssd vssa arasha_switches
 
@@ -32,4 +33,9 @@ cwvop vop vssa 15f
 cwvon von vssa 15f
 cwbufp bufp vssa 15f
 cwbufn bufn vssa 15f
+.ends arasha_sha
+
+.subckt arasha inp inn clk rst_n en out1p out1n out2p out2n ch1 ch2 vdda vssa vddd vssd
+xphases clk rst_n en ph1 ph2 ph3 ph4 vddd vssd arasha_phases
+xsha inp inn ph1 ph2 ph3 ph4 en out1p out1n out2p out2n ch1 ch2 vdda vssa vddd vssd arasha_sha
 .ends arasha

@@ -33,7 +33,7 @@ def test_channel_turn_that_never_comes(tmp_path):
 
 
 def test_missing_channel_phase(tmp_path):
-    result = offset(tmp_path, edits=[("vph3 ph3 vss", "vph3 ph3_absent vss")])
+    result = offset(tmp_path, edits=[("vph3 ph3 0", "vph3 ph3_absent 0")])
     assert refused(result, "channel_offset_mv")
 
 
@@ -44,3 +44,11 @@ def test_missing_channel_output(tmp_path):
 
 def test_unbiased_operating_point(tmp_path):
     assert refused(offset(tmp_path, {"bias": 0.1}), "channel_offset_mv")
+
+
+def test_phase_high_at_the_operating_point(tmp_path):
+    assert refused(offset(tmp_path, {"ph4_start": 0.9}), "channel_offset_mv")
+
+
+def test_failed_operating_point(tmp_path):
+    assert refused(offset(tmp_path, {"nodc": 1}), "channel_offset_mv")

@@ -39,7 +39,12 @@ def test_channel_that_never_opens_a_third_time(tmp_path):
 
 
 def test_missing_sampling_phase(tmp_path):
-    result = settle(tmp_path, edits=[("vph1 ph1 vss", "vph1 ph1_absent vss")])
+    result = settle(tmp_path, edits=[("vpha1 pha1 0", "vpha1 pha1_absent 0")])
+    assert refused(result, "hold_error_pct")
+
+
+def test_missing_channel_phase_of_copy_b(tmp_path):
+    result = settle(tmp_path, edits=[("vphb3 phb3 0", "vphb3 phb3_absent 0")])
     assert refused(result, "hold_error_pct")
 
 
@@ -50,3 +55,11 @@ def test_missing_held_sample(tmp_path):
 
 def test_unbiased_operating_point(tmp_path):
     assert refused(settle(tmp_path, {"bias": 1.5}), "hold_error_pct")
+
+
+def test_phase_high_at_the_operating_point(tmp_path):
+    assert refused(settle(tmp_path, {"phb2_start": 0.9}), "hold_error_pct")
+
+
+def test_failed_operating_point(tmp_path):
+    assert refused(settle(tmp_path, {"nodc": 1}), "hold_error_pct")

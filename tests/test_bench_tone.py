@@ -4,10 +4,46 @@ from bench_control import control_section, refused, run
 
 CASE = "tone/record.sp"
 GAPS = ("gap_out_dev_max_v", "gap_node_min_v")
+FIGURES = GAPS + ("held_drift_max_mv", "ch_charge_fc")
 
 
 def tone(tmp_path, params=None, edits=()):
     return run(tmp_path, CASE, control_section("tone.sp"), params, edits)
+
+
+def record(tmp_path):
+    lines = (tmp_path / "tone_record.txt").read_text().splitlines()
+    assert lines[0].startswith("#")
+    return [float(line) for line in lines[1:]]
+
+
+def test_record_of_known_samples(tmp_path):
+    # each channel holds -0.4 V and +0.4 V in turn for two of its periods, with 1 mV of tail
+    result = tone(tmp_path)
+    assert result.returncode == 0, result.stderr
+    expected = [(-0.4 if k % 4 < 2 else 0.4) + 1e-3 for k in range(64)]
+    assert record(tmp_path) == pytest.approx(expected, abs=1e-6)
+
+
+def refused_all(tmp_path, result):
+    return all(refused(result, name) for name in FIGURES) and not (tmp_path / "tone_record.txt").exists()
+
+
+def test_last_sample_past_the_run(tmp_path):
+    # 20 ns later the 64th reading falls at 1782.8 ns, after the run's end at 1780 ns
+    assert refused_all(tmp_path, tone(tmp_path, {"tp0": "25.05n"}))
+
+
+def test_channel_that_never_turns(tmp_path):
+    assert refused_all(tmp_path, tone(tmp_path, edits=[("vph3 ph3 0", "vph3 ph3_absent 0")]))
+
+
+def test_failed_operating_point(tmp_path):
+    assert refused_all(tmp_path, tone(tmp_path, {"nodc": 1}))
+
+
+def test_phase_high_at_the_operating_point(tmp_path):
+    assert refused_all(tmp_path, tone(tmp_path, {"ph1_start": 0.9}))
 
 
 def test_quiet_gaps_and_holds(tmp_path):
@@ -18,6 +54,8 @@ def test_quiet_gaps_and_holds(tmp_path):
     assert result.figures["gap_out_dev_max_v"] == pytest.approx(0.05, abs=1e-4)
     assert result.figures["gap_node_min_v"] == pytest.approx(0.3, abs=1e-4)
     assert result.figures["held_drift_max_mv"] == pytest.approx(0.0, abs=1e-4)
+    # the 1 mV tail lands on channel 1's 1 pF within 2 ns of its switch opening
+    assert result.figures["ch_charge_fc"] == pytest.approx(1.0, abs=1e-4)
 
 
 @pytest.mark.parametrize("params", [
@@ -83,9 +121,8 @@ def test_missing_channel_gate(tmp_path):
 
 def test_missing_channel_output(tmp_path):
     result = tone(tmp_path, edits=[("xchannel2 out2p out2n", "xchannel2 out2p_absent out2n")])
-    assert refused(result, "held_drift_max_mv")
+    assert refused_all(tmp_path, result)
 
 
 def test_unbiased_operating_point(tmp_path):
-    result = tone(tmp_path, {"bias": 1.5})
-    assert all(refused(result, name) for name in GAPS + ("held_drift_max_mv",))
+    assert refused_all(tmp_path, tone(tmp_path, {"bias": 1.5}))

@@ -76,6 +76,28 @@ def test_given_bin_and_signoff_folder(tmp_path):
     assert values["hd2_dbc"] == pytest.approx(-66, abs=0.1)
 
 
+@pytest.mark.parametrize("level, accepted", [(-1, True), (1, False)])
+def test_given_bin_must_be_the_largest(tmp_path, level, accepted):
+    # a spur 1 dB under the tone leaves 1 dB of SFDR, and 1 dB over it means that the
+    # record does not hold the tone in bin 15
+    write(tmp_path / "tone_record.txt", tone(spurs=[(7, level)]))
+    result = run("--signoff", "--bin", TONE_BIN, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    if accepted:
+        assert result.returncode == 0, result.stderr
+        assert figures(result.stdout)["sfdr_db"] == pytest.approx(1.0, abs=0.01)
+    else:
+        assert result.returncode != 0
+        assert "bin 15 is not the fundamental: bin 7 is larger" in result.stderr
+        assert result.stdout == ""
+
+
+def test_signoff_record_missing(tmp_path):
+    result = run("--signoff", "--bin", TONE_BIN, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+    assert result.stdout == ""
+
+
 @pytest.mark.parametrize(
     "name, message",
     [

@@ -1,6 +1,7 @@
 arasha model ramp: a slow staircase through the whole SHA
 .option num_threads=1 reltol=1e-4 method=gear
 .include spice/arasha.spice
+.include bench/cosim/arasha_phases_cosim.spice
 .param tclk=3.125n
 
 vdda vdda 0 {vdd}
@@ -29,7 +30,8 @@ vinn sinn 0 pwl(0n 0.3 43.5n 0.3 44.5n 0.575
 rinp sinp inp 50
 rinn sinn inn 50
 
-xdut inp inn clk rst_n en out1p out1n out2p out2n ch1 ch2 vdda vssa vddd vssd arasha
+xphases clk rst_n en ph1 ph2 ph3 ph4 vddd vssd arasha_phases_cosim
+xdut inp inn ph1 ph2 ph3 ph4 en out1p out1n out2p out2n ch1 ch2 vdda vssa vddd vssd arasha_sha
 
 xc1p out1p vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
 xc1n out1n vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
@@ -39,34 +41,47 @@ cch1 ch1 vssd 50f
 cch2 ch2 vssd 50f
 
 .control
-op
-let vsup = v(vdda)
-let vbp0 = v(xdut.xcore.vbp)
-let vcm0 = (v(xdut.outp) + v(xdut.outn))/2
-let idd0 = -vdda#branch
-if (vbp0 > 0.2) & (vbp0 < vsup - 0.5) & (vcm0 > 0.3) & (vcm0 < 1.0) & (idd0 > 1m)
+* with optran deselected a failed operating point stops the run instead of becoming a transient one
+optran 1 1 1 0 10u 0
+save v(out1p) v(out1n) v(out2p) v(out2n) v(sinp) v(sinn) v(ph1) v(ph2) v(ph3) v(ph4)
++ v(xdut.eq) v(xdut.xswitches.gin_p) v(xdut.xswitches.gfb_p) v(xdut.xswitches.gch1_p) v(vdda)
++ v(xdut.xcore.vbp) v(xdut.outp) v(xdut.outn) vdda#branch
+tran 100p 362n 0 100p
+
+* the icarus counter runs for one analysis, so the biased state is read from the first point:
+* reference gate and opamp outputs in range, vdda drawing current, every phase low under reset
+let vsup = 0
+let vbp0 = 0
+let vcm0 = 0
+let idd0 = 0
+let phase0 = 10
+let vsup = v(vdda)[0]
+let vbp0 = v(xdut.xcore.vbp)[0]
+let vcm0 = (v(xdut.outp)[0] + v(xdut.outn)[0])/2
+let idd0 = -vdda#branch[0]
+let phase0 = v(ph1)[0] + v(ph2)[0] + v(ph3)[0] + v(ph4)[0]
+if (vbp0 > 0.2) & (vbp0 < vsup - 0.5) & (vcm0 > 0.3) & (vcm0 < 1.0) & (idd0 > 1m) & (phase0 < 0.1*vsup)
   echo "operating point: vbp $&vbp0 V, opamp output common mode $&vcm0 V, vdda current $&idd0 A"
 else
-  echo "not biased: vbp $&vbp0 V, opamp output common mode $&vcm0 V, vdda current $&idd0 A"
+  echo "not biased: vbp $&vbp0 V, opamp output common mode $&vcm0 V, vdda current $&idd0 A, phases $&phase0 V"
   quit 1
 end
-
-save v(out1p) v(out1n) v(out2p) v(out2n) v(sinp) v(sinn) v(xdut.ph1) v(xdut.ph3)
-+ v(xdut.eq) v(xdut.xswitches.gin_p) v(xdut.xswitches.gfb_p) v(xdut.xswitches.gch1_p) v(vdda)
-tran 100p 362n 0 100p
 let d1 = v(out1p) - v(out1n)
 let d2 = v(out2p) - v(out2n)
 let input = v(sinp) - v(sinn)
 
 * each period's sample, read from its channel's load mid-way through the next period,
 * against the input at the end of its sampling phase
-meas tran tp0 when v(xdut.ph3)=0.9 rise=1
+let tp0 = 0
+meas tran tp0 when v(ph3)=0.9 rise=1
 echo "# period channel input_v held_v" > ramp.txt
 let k = 0
 while k < 14
   let tsample = 0
+  let held = 10
+  let level = 10
   let tstart = tp0 + k*25n
-  meas tran tsample when v(xdut.ph1)=0.9 fall=1 td=$&tstart
+  meas tran tsample when v(ph1)=0.9 fall=1 td=$&tstart
   let tread = tp0 + k*25n + 32.8125n
   if k - 2*floor(k/2) = 0
     let channel = 1
@@ -76,8 +91,8 @@ while k < 14
     meas tran held find d2 at=$&tread
   end
   meas tran level find input at=$&tsample
-  if (tsample < tstart) | (tsample > tstart + 12n)
-    echo "period $&k: no sampling edge"
+  if (tp0 = 0) | (tsample < tstart) | (tsample > tstart + 12n) | (held > 9) | (level > 9)
+    echo "period $&k: no sampling edge, held sample or input level"
     quit 1
   end
   echo "$&k $&channel $&level $&held" >> ramp.txt

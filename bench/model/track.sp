@@ -1,5 +1,6 @@
 arasha model track: buffers and S_in following the tone, the SHA held in sampling
 .option num_threads=1 reltol=1e-4 method=gear
+.include spice/arasha.spice
 .param fin=9.375e6 amp=0.275 vcmin=0.3
 
 vdda vdda 0 {vdd}
@@ -24,26 +25,8 @@ vinn sinn 0 dc {vcmin} sin({vcmin} {-amp} {fin})
 rinp sinp inp 50
 rinn sinn inn 50
 
-* the SHA of spice/arasha.spice, with its phases from the cells above
-xbufp inp bufp vbuf vdda vssa arasha_buffer
-xbufn inn bufn vbuf vdda vssa arasha_buffer
-xswitches ph1 ph2 ph3 ph4 bufp bufn xp xn vop von topp topn vcmi eq
-+ out1p out1n out2p out2n ch1 ch2 vddd vssd vssa arasha_switches
-xcore topn topp outp outn outp outn eq en vcmi vbuf vdda vssa arasha_core
-xcsp topp xp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
-xcsn topn xn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
-xcop outp vop sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
-xcon outn von sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
-cbxp xp vssa 20f
-cbxn xn vssa 20f
-cbvop vop vssa 20f
-cbvon von vssa 20f
-cwtopp topp vssa 10f
-cwtopn topn vssa 10f
-cwvop vop vssa 15f
-cwvon von vssa 15f
-cwbufp bufp vssa 15f
-cwbufn bufn vssa 15f
+* the sha of spice/arasha.spice, with its phases from the cells above
+xdut inp inn ph1 ph2 ph3 ph4 en out1p out1n out2p out2n ch1 ch2 vdda vssa vddd vssd arasha_sha
 
 * sub-adc loads
 xc1p out1p vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
@@ -56,8 +39,8 @@ cch2 ch2 vssd 50f
 .control
 op
 let vsup = v(vdda)
-let vbp0 = v(xcore.vbp)
-let vcm0 = (v(outp) + v(outn))/2
+let vbp0 = v(xdut.xcore.vbp)
+let vcm0 = (v(xdut.outp) + v(xdut.outn))/2
 if (vbp0 > 0.2) & (vbp0 < vsup - 0.5) & (vcm0 > 0.3) & (vcm0 < 1.0)
   echo "operating point: vbp $&vbp0 V, opamp output common mode $&vcm0 V"
 else
@@ -66,10 +49,10 @@ else
 end
 
 * one tone period after 20 ns of tracking
-save v(xp) v(xn) v(topp) v(topn) v(sinp) v(sinn)
+save v(xdut.xp) v(xdut.xn) v(xdut.topp) v(xdut.topn) v(sinp) v(sinn)
 tran 10p 132n 25.33333n 10p
 linearize
-let held = v(xp) - v(topp) - v(xn) + v(topn)
+let held = v(xdut.xp) - v(xdut.topp) - v(xdut.xn) + v(xdut.topn)
 let input = v(sinp) - v(sinn)
 set wr_singlescale
 set wr_vecnames

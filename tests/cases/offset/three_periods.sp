@@ -2,21 +2,32 @@ offset measures: three periods per channel with known held values
 .option num_threads=1
 .param turn=5.05n idle=0.05 bias=1.0
 .param first1=1.0m second1=2.0m third1=6.0m first2=0.5m second2=1.0m third2=1.5m
+* the level of ph4 at the operating point, and a loop with no dc solution when nodc is 1
+.param ph4_start=0 nodc=0
 
 vdda vdda 0 1.8
 rdda vdda 0 1k
 
-* ph3 rises through 0.9 V at turn and every 50 ns after
-.subckt sha vss params: turn=5n bias=1.0
+.subckt sha vss params: bias=1.0
 xcore vss core bias={bias}
 voutp outp vss 0.65
 voutn outn vss 0.55
-vph3 ph3 vss pulse(0 1.8 {turn-50p} 100p 100p 20n 50n)
 .ends
 .subckt core vss params: bias=1.0
 vbp vbp vss {bias}
 .ends
-xdut 0 sha turn={turn} bias={bias}
+xdut 0 sha bias={bias}
+
+* phases of the co-simulated generator: ph3 rises through 0.9 V at turn and every 50 ns after
+vph1 ph1 0 0
+vph2 ph2 0 0
+vph3 ph3 0 pulse(0 1.8 {turn-50p} 100p 100p 20n 50n)
+vph4 ph4 0 pwl(0 {ph4_start} 1n {ph4_start} 1.1n 0)
+
+* no dc solution: the source pulls its own node low while the node is high and high while it is low
+bnodc nodc_drive 0 v = {nodc}*(v(nodc_node) < 0.9 ? 1.8 : 0)
+rnodc nodc_drive nodc_node 1k
+cnodc nodc_node 0 1p
 
 * one window of 4 ns around each reading, idle elsewhere
 .subckt window plus minus params: t=0 step=0

@@ -9,6 +9,8 @@ tone measures: phases, opamp outputs, hold nodes and held samples with known gap
 * a ph2 fall held off, a late ph1 rise and a channel gate that stays on, each in one period
 * (the defaults lie beyond the run)
 .param stuck_ph2=1000 late_ph1=1000 stuck_gate=1000 bias=1.0
+* ph1 at the operating point, and a loop with no dc solution when nodc is 1
+.param ph1_start=0 nodc=0
 
 vdda vdda 0 1.8
 rdda vdda 0 1k
@@ -32,19 +34,9 @@ v1 plus minus pwl(0 0 {tp0+150n+25n*index+22.5n} 0 {tp0+150n+25n*index+22.6n} {v
 + {tp0+150n+25n*index+23.5n} {value} {tp0+150n+25n*index+23.6n} 0)
 .ends
 
-.subckt sha vss params: tp0=5n bias=1.0 stuck_ph2=1000 late_ph1=1000 stuck_gate=1000
+.subckt sha vss params: tp0=5n bias=1.0 stuck_gate=1000
 xcore vss core bias={bias}
 xswitches vss switches tp0={tp0} stuck={stuck_gate}
-
-* ph1 rises at the start of each period, ph2 falls 21.8 ns into it, ph3 and ph4 alternate
-vph1 ph1 lateph1 pulse(0 1.8 {tp0-50p} 100p 100p 9.2n 25n)
-vlate lateph1 vss pwl(0 0 {tp0+150n+25n*late_ph1+24.5n} 0 {tp0+150n+25n*late_ph1+24.6n} -1.8
-+ {tp0+150n+25n*late_ph1+30.5n} -1.8 {tp0+150n+25n*late_ph1+30.6n} 0)
-vph2 ph2 stuckph2 pulse(0 1.8 {tp0+12.45n} 100p 100p 9.2n 25n)
-vstuck stuckph2 vss pwl(0 0 {tp0+150n+25n*stuck_ph2+21n} 0 {tp0+150n+25n*stuck_ph2+21.1n} 1.8
-+ {tp0+150n+25n*stuck_ph2+26n} 1.8 {tp0+150n+25n*stuck_ph2+26.1n} 0)
-vph3 ph3 vss pulse(0 1.8 {tp0-50p} 100p 100p 21.8n 50n)
-vph4 ph4 vss pulse(0 1.8 {tp0+24.95n} 100p 100p 21.8n 50n)
 
 * opamp outputs 50 mV off vcmo in every gap and 300 mV off outside the gaps
 voutp outp p1 pulse(0.65 0.9 {tp0+0.3n} 100p 100p 21n 25n)
@@ -62,7 +54,23 @@ vtopp topp vss 0.3
 xtopn topn t1 gapbump tp0={tp0} index={gap_topn} value={low_topn-0.3}
 vtopn t1 vss 0.3
 .ends
-xdut 0 sha tp0={tp0} bias={bias} stuck_ph2={stuck_ph2} late_ph1={late_ph1} stuck_gate={stuck_gate}
+xdut 0 sha tp0={tp0} bias={bias} stuck_gate={stuck_gate}
+
+* phases of the co-simulated generator: ph1 rises at the start of each period, ph2 falls
+* 21.8 ns into it, ph3 and ph4 alternate
+vph1 ph1 lateph1 pulse({ph1_start} 1.8 {tp0-50p} 100p 100p 9.2n 25n)
+vlate lateph1 0 pwl(0 0 {tp0+150n+25n*late_ph1+24.5n} 0 {tp0+150n+25n*late_ph1+24.6n} -1.8
++ {tp0+150n+25n*late_ph1+30.5n} -1.8 {tp0+150n+25n*late_ph1+30.6n} 0)
+vph2 ph2 stuckph2 pulse(0 1.8 {tp0+12.45n} 100p 100p 9.2n 25n)
+vstuck stuckph2 0 pwl(0 0 {tp0+150n+25n*stuck_ph2+21n} 0 {tp0+150n+25n*stuck_ph2+21.1n} 1.8
++ {tp0+150n+25n*stuck_ph2+26n} 1.8 {tp0+150n+25n*stuck_ph2+26.1n} 0)
+vph3 ph3 0 pulse(0 1.8 {tp0-50p} 100p 100p 21.8n 50n)
+vph4 ph4 0 pulse(0 1.8 {tp0+24.95n} 100p 100p 21.8n 50n)
+
+* no dc solution: the source pulls its own node low while the node is high and high while it is low
+bnodc nodc_drive 0 v = {nodc}*(v(nodc_node) < 0.9 ? 1.8 : 0)
+rnodc nodc_drive nodc_node 1k
+cnodc nodc_node 0 1p
 
 * held samples, with a new level 5 ns into each turn of the channel, a 1 mV tail between its
 * gate falling and the 2 ns mark, and one step in mid-hold
