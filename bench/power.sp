@@ -60,7 +60,7 @@ else
   quit 1
 end
 
-* eight sample periods from the third, by which the supply power has settled to 0.1 %
+* eight sample periods from the third, by which the supply power has settled to 0.2 %
 let tp0 = 0
 meas tran tp0 when v(xdut.ph3)=0.9 rise=1
 let tstart = tp0 + 50n

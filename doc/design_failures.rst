@@ -330,3 +330,37 @@ circuit without the change (``build/sim-st-model-0``). In scratch runs it
 failed with the longer Mreset alone and passed with the longer ``on`` PMOS
 alone, so its operating point is sensitive to small changes in the switches.
 ``switch_stress`` stays in ``signoff/pending``.
+
+Co-simulated phases a nanosecond late
+-------------------------------------
+
+The first run of the co-simulated counter, a scratch deck with the bridges,
+the wrapper and 10 fF on each phase, put the first rise of ph1 at 4.231 ns,
+1.05 ns after the clock edge that made it. d_cosim delays its outputs by 1 ns
+unless told otherwise, which is a third of a state. The model in
+``bench/cosim/arasha_phases_cosim.spice`` sets ``delay=1p``. With it, and the
+kit ``buf_2`` after the bridge, ph3 first rises at 3.348 ns in the ``tone``
+bench at tt (``build/sim-tone-tt``), against 3.669 ns from the routed
+generator in the ``power`` bench (``build/sim-power-tt``), so the
+co-simulated phases lead by the flops' clock-to-output delay, 0.32 ns.
+
+Clock load cell read as an input
+--------------------------------
+
+The first ``make phases`` on the routed netlist stopped with ``input X of
+clkload0 (sky130_fd_sc_hd__clkbuf_1) is not connected``. The flow places that
+cell as a load on one branch of the clock tree and leaves its output open, and
+Yosys gives the directions of the connected pins alone. ``scripts/phases_spice.py``
+now takes a pin's direction from the cell's blackbox in the same JSON, and the
+open output gets a net of its own.
+
+Power bench over its time
+-------------------------
+
+The first ``power`` run at tt averaged from 150 ns after channel 1's first
+turn, where the tone record starts, and ran 360 ns. It printed 7.063 mW and
+took 853 s of CPU time (``build/sim-power-tt-360``). A co-simulated scratch
+run of the same circuit (``build/sim-scratch-settle``) gave each sample
+period's vdda power within 0.2 % of its final value from the third period on.
+The window now starts 50 ns after the first turn and the run ends at 260 ns,
+which printed 7.065 mW in 579 s (``build/sim-power-tt``).

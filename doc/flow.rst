@@ -100,6 +100,27 @@ report or a corner's section is missing, a number cannot be read, or the
 router's count and its report disagree. The reading has unit tests in
 ``tests/test_flow_figures.py``.
 
+Netlist for the benches
+-----------------------
+
+The benches simulate the routed design. ``make phases`` runs ``flow/run.sh``
+and keeps the final netlist, DEF and SPEF in ``build/phases``, because the
+``flow`` bench deletes ``build/flow`` when it runs the flow again under
+signoff. ``doc/phases.rst`` describes how the kept views become the
+transistor-level cell. The ``flow`` bench runs ``flow/run.sh --compare
+build/phases``, which compares its own ``6_final.v``, ``6_final.def`` and
+``6_final.spef`` (without the SPEF's date line) with the kept copies and exits
+non-zero before printing a figure when any of them differs. A change to the
+RTL or to the flow's settings must therefore be followed by ``make phases``,
+which the build does whenever one of them is newer than the kept netlist.
+
+On the files of commit d302c82 a second run of ``make phases`` wrote the same netlist and
+DEF as the first and a SPEF that differed only in its date line, and
+``signoff sim signoff/arasha.toml flow --out build/sim-flow`` passed the
+comparison and printed the figures below in 170 s of CPU time. The same script
+with one instance renamed in a copy of the kept netlist stopped with
+``arasha_phases.v differs from this run's 6_final.v`` and exit code 1.
+
 Results
 -------
 

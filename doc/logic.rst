@@ -3,7 +3,9 @@ Phase generator
 
 ``arasha_phases`` (``rtl/arasha_phases.sv``) makes the four switch phases of
 the SHA from a 320 MHz clock (3.125 ns). It is a 4-bit registered state
-counter, synthesised onto sky130_fd_sc_hd by ``make phases``. The state is
+counter, placed and routed on sky130_fd_sc_hd by the OpenROAD flow
+(``doc/flow.rst``). ``make phases`` turns the routed netlist into the
+transistor-level cell that the benches simulate (``doc/phases.rst``). The state is
 {channel, step}, with eight steps for each channel. A channel period of 25 ns
 holds one sample at 40 MS/s, and the two channels take every other sample. Each phase is the
 output of a flop of its own and is decoded from the next state, so the phases
@@ -74,8 +76,8 @@ compiles and runs two testbenches of the RTL in Icarus Verilog
 a compile or a run fails, or a figure line is missing. Both testbenches use a
 timescale of 1 ps, with rising clock edges every 3125 ps. en and rst_n change
 at the falling edge or later in the same cycle, and the outputs are sampled
-781 ps after each rising edge. The synthesised netlist is checked at
-transistor level by the separate ``phases`` bench (``bench/phases.sp``).
+781 ps after each rising edge. The routed netlist is checked at transistor
+level by the separate ``phases`` bench (``bench/phases.sp``).
 
 The self-checking testbench (``bench/logic/arasha_phases_tb.sv``) keeps a
 reference counter of its own and takes the expected phases from the state
@@ -142,9 +144,14 @@ The run took 1.7 s of wall time and 1.9 s of CPU time, of which the two
 Icarus runs take about 0.2 s.
 
 The planted fault ``tests/faults/logic_ph2_early.patch`` decodes ph2 in steps
-3 to 5 in place of 4 to 6, so it rises at the edge at which ph1 falls. The
-patch was applied with ``git apply`` to a clone of commit dd8c307 and
-``make phases`` rebuilt the netlist. ``bench/logic.sh`` then printed
+3 to 5 in place of 4 to 6, so it rises at the edge at which ph1 falls. Its
+build is ``make cosim``, which compiles the co-simulated counter of the long
+benches from the patched RTL. The flow is not rerun, because the logic bench
+compiles the RTL itself and no routed netlist bears on its row. On a clone of
+commit dd8c307, with ``make phases`` as the build, ``bench/logic.sh`` printed
 ``failures = 307`` and ``unknown_outputs = 0``, and ``signoff sim`` reported
 the row logic_bench as missed. The same clone without the patch printed
-``failures = 0``. The faults check of ``signoff run`` was not run here.
+``failures = 0``. The patch was applied again with ``patch -p1`` to a copy of
+the files of the co-simulation change, where ``make cosim`` and
+``bench/logic.sh`` printed the same two figures. The faults check of
+``signoff run`` was not run here.
