@@ -97,6 +97,35 @@ let index = vector(length(time))
 let rs_en = v(xcore_en.xbias.rs)
 let rs_ramp = v(xcore_ramp.xbias.rs)
 
+* a trace that cannot be read keeps the last trace's values, so every trace must be in the run.
+* The reference traces are checked through rs_en and rs_ramp, because signoff renames an inner
+* net of the drawn core (xbias.rs) only where its name is written out in full
+let traces = 0
+foreach copy en ramp
+  set name = rs_{$copy}
+  if length($name) = length(index)
+    let traces = traces + 1
+  end
+  foreach node vbp vcasp vcasn vcmo
+    set name = xcore_{$copy}.{$node}
+    if length(v($name)) = length(index)
+      let traces = traces + 1
+    end
+  end
+  foreach node vbuf vcmi
+    set name = {$node}_{$copy}
+    if length(v($name)) = length(index)
+      let traces = traces + 1
+    end
+  end
+  foreach source vcore vbuf
+    set name = {$source}_{$copy}
+    if length(i($name)) = length(index)
+      let traces = traces + 1
+    end
+  end
+end
+
 foreach copy en ramp
   let trace = rs_{$copy} / {$opplot}.rref
   let worst1 = vecmax(relerr(trace[t_{$copy}1,t_{$copy}10], {$opplot}.op_iref))
@@ -129,12 +158,16 @@ foreach copy en ramp
   set settle_{$copy} = $&settle
 end
 
-echo "enable_error_pct = $error_en"
-echo "ramp_error_pct = $error_ramp"
-echo "enable_final_error_pct = $final_en"
-echo "ramp_final_error_pct = $final_ramp"
-echo "enable_settle_ns = $settle_en"
-echo "ramp_settle_ns = $settle_ramp"
+if traces = 18
+  echo "enable_error_pct = $error_en"
+  echo "ramp_error_pct = $error_ramp"
+  echo "enable_final_error_pct = $final_en"
+  echo "ramp_final_error_pct = $final_ramp"
+  echo "enable_settle_ns = $settle_en"
+  echo "ramp_settle_ns = $settle_ramp"
+else
+  echo "found $&traces of 18 traces: no figure"
+end
 .endc
 
 .end

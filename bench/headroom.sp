@@ -1,4 +1,4 @@
-arasha headroom: |vds| above |vdsat| of the opamp and cmfb devices in hold
+arasha headroom: |vds| above |vdsat| of the opamp and cmfb devices at the end of sampling
 .option num_threads=1
 .include bench/hold.spice
 
@@ -11,19 +11,34 @@ vssd vssd 0 0
 * wired here as in arasha_core, because vdsat can be read only from the schematic's
 * devices, and the extracted core is renumbered.
 xenv outp outn outp outn topp topn eq en vcmi vbuf vdda vssa vddd vssd holdenv
-xopamp topn topp outp outn eq vcmfb vbp vcasp vcasn vdda vssa arasha_opamp
+xopamp topn topp outp outn eqamp vcmfb vbp vcasp vcasn vdda vssa arasha_opamp
 xcmfb outp outn vcmo vcmfb vbp vdda vssa arasha_cmfb
 xbias en vbp vcasp vcasn vbuf vcmi vcmo vdda vssa arasha_bias
+
+* m10 is held on, so that the operating point is the end of sampling with the outputs
+* equalized, which without mismatch is the hold point itself. With mismatch a static hold
+* point is open at dc, because co and cs carry no dc, and the opamp rails on its offset.
+veq eqdrive vssd dc {vdd}
+req eqdrive eqamp 1k
 
 .control
 op
 let vsup = v(vdda)
 let vbp0 = v(vbp)
 let vcm0 = (v(outp) + v(outn))/2
-if (vbp0 > 0.2) & (vbp0 < vsup - 0.5) & (vcm0 > 0.3) & (vcm0 < 1.0)
-  echo "operating point: vbp $&vbp0 V, opamp output common mode $&vcm0 V"
+let vod0 = abs(v(outp) - v(outn))
+if (vbp0 > 0.2) & (vbp0 < vsup - 0.5) & (vcm0 > 0.3) & (vcm0 < 1.0) & (vod0 < 0.005)
+  echo "operating point: vbp $&vbp0 V, opamp output common mode $&vcm0 V, apart by $&vod0 V"
 else
-  echo "not biased: vbp $&vbp0 V, opamp output common mode $&vcm0 V"
+  echo "not biased: vbp $&vbp0 V, opamp output common mode $&vcm0 V, apart by $&vod0 V"
+  quit 1
+end
+
+* the top plates hang on vcmi through inductors, which a failed operating point
+* replaced by its transient fallback leaves apart
+let vtop0 = max(abs(v(topp) - v(vcmi)), abs(v(topn) - v(vcmi)))
+if vtop0 > 1e-3
+  echo "top plates $&vtop0 V off vcmi: not a dc operating point"
   quit 1
 end
 

@@ -42,6 +42,17 @@ def test_unbiased_operating_point(tmp_path):
     assert refused(headroom(tmp_path, {"bias": 1.5}), "headroom_min_v")
 
 
+@pytest.mark.parametrize("apart, accepted", [(0.004, True), (0.006, False)])
+def test_outputs_equalized(tmp_path, apart, accepted):
+    result = headroom(tmp_path, {"apart": apart})
+    assert refused(result, "headroom_min_v") != accepted
+
+
+@pytest.mark.parametrize("params", [{"offp": 0.002}, {"offn": -0.002}])
+def test_top_plates_off_vcmi(tmp_path, params):
+    assert refused(headroom(tmp_path, params), "headroom_min_v")
+
+
 def test_missing_device(tmp_path):
     result = headroom(tmp_path, {"m7": 0.1}, edits=[("xm7 vss", "xm7_absent vss")])
     assert refused(result, "headroom_min_v")

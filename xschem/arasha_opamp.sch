@@ -23,37 +23,37 @@ C {devices/lab_pin.sym} -20 -350 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 -320 0 0 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 -350 0 0 {name=l4 lab=vdda}
 T {input pair} 0 -270 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 L=0.35 W=96 nf=12 mult=1 ad=13.92 as=16.24 pd=99.48 ps=116.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {standard vt, so vcmi sits near 0.3 V and leaves the tail its drop} 60 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 L=0.35 W=96.04 nf=14 mult=1 ad=13.9258 as=15.9152 pd=100.1 ps=114.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {standard vt, so vcmi sits near 0.3 V and leaves the tail its drop; 14 fingers of 6.86 um, 12.5 uA each, as the replica MC1} 60 -230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l5 lab=tail}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 lab=inp}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l7 lab=d1}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l8 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M2 L=0.35 W=96 nf=12 mult=1 ad=13.92 as=16.24 pd=99.48 ps=116.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M2 L=0.35 W=96.04 nf=14 mult=1 ad=13.9258 as=15.9152 pd=100.1 ps=114.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l11 lab=d2}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l12 lab=vdda}
 T {pmos cascodes} 0 -70 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=0.5 W=256 nf=32 mult=1 ad=37.12 as=39.44 pd=265.28 ps=281.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {wide for a low vdsat at 175 uA, doubled for fs and 85 C at 1.71 V with the passives low; L=0.5 for gain} 60 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=0.5 W=255.92 nf=28 mult=1 ad=37.1084 as=39.759 pd=264.04 ps=282.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {wide for a low vdsat at 175 uA, doubled for fs and 85 C at 1.71 V with the passives low; L=0.5 for gain; 28 fingers of 9.14 um, 6.25 uA each, as the replicas MQ1 and MC3} 60 -30 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l13 lab=d1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l14 lab=vcasp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l15 lab=outn}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l16 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M4 L=0.5 W=256 nf=32 mult=1 ad=37.12 as=39.44 pd=265.28 ps=281.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M4 L=0.5 W=255.92 nf=28 mult=1 ad=37.1084 as=39.759 pd=264.04 ps=282.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l17 lab=d2}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l18 lab=vcasp}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l19 lab=outp}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l20 lab=vdda}
 T {nmos cascodes} 0 130 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M5 L=0.5 W=48 nf=8 mult=1 ad=6.96 as=8.7 pd=50.32 ps=62.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {lvt, vdsat 0.08 V to 0.16 V at 175 uA} 60 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M5 L=0.5 W=48.02 nf=14 mult=1 ad=6.9629 as=7.9576 pd=52.08 ps=59.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, vdsat 0.08 V to 0.16 V at 175 uA; 14 fingers of 3.43 um, 12.5 uA each, as the replica MN2} 60 170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l21 lab=outn}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l22 lab=vcasn}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l23 lab=s5}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l24 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M6 L=0.5 W=48 nf=8 mult=1 ad=6.96 as=8.7 pd=50.32 ps=62.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M6 L=0.5 W=48.02 nf=14 mult=1 ad=6.9629 as=7.9576 pd=52.08 ps=59.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l25 lab=outp}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l26 lab=vcasn}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l27 lab=s6}

@@ -1,6 +1,6 @@
 headroom measures: level 1 devices, each at a known Vds above its Vdsat of 0.2 V
 .option num_threads=1
-.param bias=1.0
+.param bias=1.0 apart=0 offp=0 offn=0
 .param mt=0.3 m1=0.3 m2=0.3 m3=0.3 m4=0.3 m5=0.3 m6=0.3 m7=0.3 m8=0.3
 .param ma1=0.3 ma2=0.3 mb1=0.3 mb2=0.3
 
@@ -46,8 +46,11 @@ xmb2 vss pfet_01v8_lvt margin={mb2}
 
 vdda vdda 0 1.8
 vbp vbp 0 {bias}
-voutp outp 0 0.65
-voutn outn 0 0.55
+voutp outp 0 {0.6+apart/2}
+voutn outn 0 {0.6-apart/2}
+vvcmi vcmi 0 0.3
+vtopp topp 0 {0.3+offp}
+vtopn topn 0 {0.3+offn}
 xopamp 0 opamp mt={mt} m1={m1} m2={m2} m3={m3} m4={m4} m5={m5} m6={m6} m7={m7} m8={m8}
 xcmfb 0 cmfb ma1={ma1} ma2={ma2} mb1={mb1} mb2={mb2}
 
