@@ -330,3 +330,83 @@ circuit without the change (``build/sim-st-model-0``). In scratch runs it
 failed with the longer Mreset alone and passed with the longer ``on`` PMOS
 alone, so its operating point is sensitive to small changes in the switches.
 ``switch_stress`` stays in ``signoff/pending``.
+
+Headroom with mismatch read from an open loop
+---------------------------------------------
+
+With 16 mismatch seeds, ``signoff sim signoff/arasha.toml headroom --corner
+ss_cold --samples 16`` on commit 961eeb8 gave margins down to -0.15 V, and one
+seed found no figure because its output common mode sat at 1.0 V. The deck
+took a static operating point of the hold configuration, in which Co and Cs
+carry no DC, so the differential loop was open and the opamp railed on its
+offset. The deck now holds M10 on, so that the operating point is the end of
+sampling with the outputs equalized. A transient that released M10 and read
+the margins in hold was tried first. At ff and 85 C its first step stopped on
+"Timestep too small", or with smaller steps left a 58 mV differential on the
+outputs without any mismatch, a numerical kick that the floating hold nodes
+kept. Where it ran cleanly (ss_cold, 64 runs) it agreed with the end of
+sampling within 2 mV.
+
+Headroom short with mismatch
+----------------------------
+
+With the bench above, ``signoff sim signoff/arasha.toml headroom --corner
+ss_cold,ff_cold`` gave 0.029 V in the worst of 16 seeds at ss_cold (input
+pair, -40 C, 1.89 V, seed 14) and 0.046 V at ff_cold, against the own 0.05 V
+row, while the margins without mismatch were 0.061 V and 0.080 V. The replica
+chains of the bias carried the mismatch of small sinks, of a sink current
+from which another mirrored current was subtracted, and of a single-unit
+reference, and the ``vcmi`` sink worked in triode at 1.71 V. The bias now has
+a four-unit reference with a wide R1, sinks of 8 um by 2 um fingers on a
+four-unit mirror, and a ``vcmi`` loop whose sink stands at 0.8 V and carries
+the replica current alone, and the replicas have the fingers of the devices
+they copy (``doc/bias.rst``). The same command on commit 9ac24fc gives
+0.069 V at ss_cold and 0.077 V at ff_cold.
+
+False operating point in a mismatch run
+---------------------------------------
+
+In scratch mismatch runs of an intermediate design, with the reference at two
+units, one of 272 operating points found no DC solution by gmin and source
+stepping and fell back to ngspice's transient operating point. That point left
+the Cs top plates 0.37 V off ``vcmi``, across the inductors that hold them
+there, and read the tail at -0.16 V, while ``vbp`` and the output common mode
+looked biased. The ``headroom`` deck now refuses a figure when a top plate is
+more than 1 mV off ``vcmi``. The kept design converged in all 272 runs of the
+same set and in every run of the rows.
+
+Latch-up distance in the cascode ring
+-------------------------------------
+
+With both PMOS cascode lines of the opamp in one guard ring, DRC of
+``signoff run signoff/arasha_core.toml -j 2`` on the working tree before
+commit 9ac24fc found 26
+errors of LU.3 (p-diffusion more than 15 um from an n-tap), because lines of
+9.14 um fingers with their tracks put the inner diffusion too far from the
+ring. Each cascode line now has a ring of its own.
+
+Outputs 3.2 fF apart in the mirrored drawing
+--------------------------------------------
+
+The first drawing with the opamp mirrored about its axis gave 83.55 fF on
+``outp`` and 86.72 fF on ``outn`` after ``make extract`` on the working tree
+before commit 9ac24fc. ``outn`` coupled
+2.2 fF more to ``d1`` than ``outp`` to ``d2``, because its track row lay
+below that of ``outp`` and the risers of ``d1`` ran beside those of ``outn``
+for longer. The cascodes, the input pair and the NMOS cascodes are now two
+crossed lines each, the second with its pair rows swapped, and the outputs
+come out 0.23 fF apart.
+
+PMOS cascode at fs_hot_plow with mismatch
+-----------------------------------------
+
+Outside CI, ``signoff sim bench/crossings.toml headroom --corner
+fs_hot_plow,ss_cold_plow --samples 16`` on commit 9ac24fc gives the PMOS
+cascode 0.076 V without mismatch and 0.027 V in the worst of 16 seeds at fs,
+85 C and 1.71 V with the passives low, and six seeds under 0.05 V. Scratch
+runs of the same deck on the design before gave 0.064 V and -0.011 V. One
+attempt was made, the bias changes above. The margin moves with the reference
+current through the drop on R3 and R4, and with the output common mode
+through the CMFB diode MDB, and a cascode bias referred to the output common
+mode rather than to ``vdda`` would be needed to close it. The case is listed
+in ``signoff/pending``.
