@@ -33,14 +33,14 @@ cch1 ch1 vssd 50f
 cch2 ch2 vssd 50f
 
 .control
-save v(out1p) v(out1n) v(out2p) v(out2n) v(xdut.ph1) v(xdut.ph3) v(en) v(xdut.xcore.vbp) v(vdda)
+save v(out1p) v(out1n) v(out2p) v(out2n) v(xdut.ph1) v(xdut.ph3) v(en) v(xdut.xsha.xcore.vbp) v(vdda)
 tran 100p 720n 0 100p
 
 * begin measure enable
 * the run must start disabled, with the reference off, and end biased
 let vsup = v(vdda)[0]
-let start_vbp = v(xdut.xcore.vbp)[0]
-let end_vbp = v(xdut.xcore.vbp)[length(time) - 1]
+let start_vbp = v(xdut.xsha.xcore.vbp)[0]
+let end_vbp = v(xdut.xsha.xcore.vbp)[length(time) - 1]
 if (start_vbp < 0.9*vsup) | (end_vbp < 0.2) | (end_vbp > vsup - 0.5)
   echo "not disabled at the start or not biased at the end: vbp $&start_vbp V, then $&end_vbp V"
   quit 1

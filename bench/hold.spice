@@ -1,3 +1,5 @@
+.include spice/arasha.spice
+
 * ap and an are the opamp outputs, bp and bn the cmfb inputs and the tops of co
 .subckt holdloop ap an bp bn vdda vssa vddd vssd params: level=2
 xenv ap an bp bn topp topn eq en vcmi vbuf vdda vssa vddd vssd holdenv level={level}
@@ -43,54 +45,40 @@ ren en vddd 1k
 * and plates take the levels that the transient gave them
 ldcp topp vcmi {hold_inductance}
 ldcn topn vcmi {hold_inductance}
-lvop xsha.vop hvop {hold_inductance}
-lvon xsha.von hvon {hold_inductance}
+lvop xsha.xfrontend.vop hvop {hold_inductance}
+lvon xsha.xfrontend.von hvon {hold_inductance}
 vvop hvop vssa {level == 1 ? hold1_vop : level == 2 ? hold2_vop : hold3_vop}
 vvon hvon vssa {level == 1 ? hold1_von : level == 2 ? hold2_von : hold3_von}
-lgfbp xsha.xswitches.gfb_p hgfbp {hold_inductance}
-lgfbn xsha.xswitches.gfb_n hgfbn {hold_inductance}
+lgfbp xsha.xfrontend.xswitches.gfb_p hgfbp {hold_inductance}
+lgfbn xsha.xfrontend.xswitches.gfb_n hgfbn {hold_inductance}
 vgfbp hgfbp vssa {level == 1 ? hold1_gfb_p : level == 2 ? hold2_gfb_p : hold3_gfb_p}
 vgfbn hgfbn vssa {level == 1 ? hold1_gfb_n : level == 2 ? hold2_gfb_n : hold3_gfb_n}
-lgchp xsha.xswitches.gch1_p hgchp {hold_inductance}
-lgchn xsha.xswitches.gch1_n hgchn {hold_inductance}
+lgchp xsha.xfrontend.xswitches.gch1_p hgchp {hold_inductance}
+lgchn xsha.xfrontend.xswitches.gch1_n hgchn {hold_inductance}
 vgchp hgchp vssa {level == 1 ? hold1_gch1_p : level == 2 ? hold2_gch1_p : hold3_gch1_p}
 vgchn hgchn vssa {level == 1 ? hold1_gch1_n : level == 2 ? hold2_gch1_n : hold3_gch1_n}
-ltfbp xsha.xswitches.xboot_fb_p.top htfbp {hold_inductance}
-ltfbn xsha.xswitches.xboot_fb_n.top htfbn {hold_inductance}
+ltfbp xsha.xfrontend.xswitches.xboot_fb_p.top htfbp {hold_inductance}
+ltfbn xsha.xfrontend.xswitches.xboot_fb_n.top htfbn {hold_inductance}
 vtfbp htfbp vssa {level == 1 ? hold1_topfb_p : level == 2 ? hold2_topfb_p : hold3_topfb_p}
 vtfbn htfbn vssa {level == 1 ? hold1_topfb_n : level == 2 ? hold2_topfb_n : hold3_topfb_n}
-lbfbp xsha.xswitches.xboot_fb_p.bot hbfbp {hold_inductance}
-lbfbn xsha.xswitches.xboot_fb_n.bot hbfbn {hold_inductance}
+lbfbp xsha.xfrontend.xswitches.xboot_fb_p.bot hbfbp {hold_inductance}
+lbfbn xsha.xfrontend.xswitches.xboot_fb_n.bot hbfbn {hold_inductance}
 vbfbp hbfbp vssa {level == 1 ? hold1_botfb_p : level == 2 ? hold2_botfb_p : hold3_botfb_p}
 vbfbn hbfbn vssa {level == 1 ? hold1_botfb_n : level == 2 ? hold2_botfb_n : hold3_botfb_n}
-ltchp xsha.xswitches.xboot_ch1_p.top htchp {hold_inductance}
-ltchn xsha.xswitches.xboot_ch1_n.top htchn {hold_inductance}
+ltchp xsha.xfrontend.xswitches.xboot_ch1_p.top htchp {hold_inductance}
+ltchn xsha.xfrontend.xswitches.xboot_ch1_n.top htchn {hold_inductance}
 vtchp htchp vssa {level == 1 ? hold1_topch1_p : level == 2 ? hold2_topch1_p : hold3_topch1_p}
 vtchn htchn vssa {level == 1 ? hold1_topch1_n : level == 2 ? hold2_topch1_n : hold3_topch1_n}
-lbchp xsha.xswitches.xboot_ch1_p.bot hbchp {hold_inductance}
-lbchn xsha.xswitches.xboot_ch1_n.bot hbchn {hold_inductance}
+lbchp xsha.xfrontend.xswitches.xboot_ch1_p.bot hbchp {hold_inductance}
+lbchn xsha.xfrontend.xswitches.xboot_ch1_n.bot hbchn {hold_inductance}
 vbchp hbchp vssa {level == 1 ? hold1_botch1_p : level == 2 ? hold2_botch1_p : hold3_botch1_p}
 vbchn hbchn vssa {level == 1 ? hold1_botch1_n : level == 2 ? hold2_botch1_n : hold3_botch1_n}
 .ends holdenv
 
-* the sha around the core, phases and inputs from ports
+* the sha around the core, phases and inputs from ports, with both channels' loads
 .subckt holdsha ap an bp bn topp topn eq en vcmi vbuf inp inn ph1 ph2 ph3 ph4 vdda vssa vddd vssd
-xbufp inp bufp vbuf vdda vssa arasha_buffer
-xbufn inn bufn vbuf vdda vssa arasha_buffer
-xswitches ph1 ph2 ph3 ph4 bufp bufn xp xn vop von topp topn vcmi eq
-+ out1p out1n out2p out2n ch1 ch2 vddd vssd vssa arasha_switches
-
-* capacitors and loads
-xcsp topp xp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
-xcsn topn xn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
-xcop bp vop sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
-xcon bn von sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
-cbxp xp vssa 20f
-cbxn xn vssa 20f
-cbvop vop vssa 35f
-cbvon von vssa 35f
-cwtopp topp vssa 10f
-cwtopn topn vssa 10f
+xfrontend inp inn ph1 ph2 ph3 ph4 vbuf vcmi topp topn bp bn eq
++ out1p out1n out2p out2n ch1 ch2 vdda vssa vddd vssd arasha_frontend
 xc1p out1p vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
 xc1n out1n vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1
 xc2p out2p vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1 m=1

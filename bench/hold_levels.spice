@@ -33,12 +33,12 @@ xprobeinv4 pph4s vssd vssd vddd vddd pph4 sky130_fd_sc_hd__inv_2
 
 .control
 set num_threads=1
-save v(xprobe.vop) v(xprobe.von) v(xprobe.xswitches.gfb_p) v(xprobe.xswitches.gfb_n)
-+ v(xprobe.xswitches.gch1_p) v(xprobe.xswitches.gch1_n)
-+ v(xprobe.xswitches.xboot_fb_p.top) v(xprobe.xswitches.xboot_fb_n.top)
-+ v(xprobe.xswitches.xboot_fb_p.bot) v(xprobe.xswitches.xboot_fb_n.bot)
-+ v(xprobe.xswitches.xboot_ch1_p.top) v(xprobe.xswitches.xboot_ch1_n.top)
-+ v(xprobe.xswitches.xboot_ch1_p.bot) v(xprobe.xswitches.xboot_ch1_n.bot) v(vddd)
+save v(xprobe.xfrontend.vop) v(xprobe.xfrontend.von) v(xprobe.xfrontend.xswitches.gfb_p) v(xprobe.xfrontend.xswitches.gfb_n)
++ v(xprobe.xfrontend.xswitches.gch1_p) v(xprobe.xfrontend.xswitches.gch1_n)
++ v(xprobe.xfrontend.xswitches.xboot_fb_p.top) v(xprobe.xfrontend.xswitches.xboot_fb_n.top)
++ v(xprobe.xfrontend.xswitches.xboot_fb_p.bot) v(xprobe.xfrontend.xswitches.xboot_fb_n.bot)
++ v(xprobe.xfrontend.xswitches.xboot_ch1_p.top) v(xprobe.xfrontend.xswitches.xboot_ch1_n.top)
++ v(xprobe.xfrontend.xswitches.xboot_ch1_p.bot) v(xprobe.xfrontend.xswitches.xboot_ch1_n.bot) v(vddd)
 alterparam hold_inductance = 1n
 reset
 tran 25p 150n 0 25p
@@ -60,7 +60,7 @@ foreach probe_k 1 2 3
       set probe_node = xswitches.$probe_node
     end
     let probe_value = -10
-    meas tran probe_value find v(xprobe.$probe_node) at=$&probe_t
+    meas tran probe_value find v(xprobe.xfrontend.$probe_node) at=$&probe_t
     if probe_value > -10
       let probe_read_count = probe_read_count + 1
     end

@@ -41,7 +41,7 @@ foreach level 1 2 3
   * s_fb and s_ch1 must conduct, or the bench would measure an open loop. each value starts
   * where it fails the check, because a value that ngspice cannot read keeps its old one
   let vop_held = -10
-  let vop_held = v(xloop.xenv.xsha.vop)
+  let vop_held = v(xloop.xenv.xsha.xfrontend.vop)
   if vop_held < 0
     echo "p output node not read at level $level: no figure"
     quit 1
@@ -50,8 +50,8 @@ foreach level 1 2 3
   echo "level $level: p output node held at $&vop_held V"
   foreach switch xmfb_p xmfb_n xmch1_p xmch1_n
     let overdrive = 0
-    let overdrive = @m.xloop.xenv.xsha.xswitches.{$switch}.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xloop.xenv.xsha.xswitches.{$switch}.msky130_fd_pr__nfet_01v8_lvt[vth]
-    let ron = 1/@m.xloop.xenv.xsha.xswitches.{$switch}.msky130_fd_pr__nfet_01v8_lvt[gds]
+    let overdrive = @m.xloop.xenv.xsha.xfrontend.xswitches.{$switch}.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xloop.xenv.xsha.xfrontend.xswitches.{$switch}.msky130_fd_pr__nfet_01v8_lvt[vth]
+    let ron = 1/@m.xloop.xenv.xsha.xfrontend.xswitches.{$switch}.msky130_fd_pr__nfet_01v8_lvt[gds]
     echo "level $level, $switch: overdrive $&overdrive V, on-resistance $&ron ohm"
     if overdrive < 0.1
       echo "$switch does not conduct at level $level: no figure"

@@ -52,7 +52,7 @@ cbch2 bch2 vssd 50f
 * with optran deselected a failed operating point stops the run instead of becoming a transient one
 optran 1 1 1 0 10u 0
 save v(a1p) v(a1n) v(b1p) v(b1n) v(pha1) v(pha2) v(pha3) v(pha4) v(phb1) v(phb2) v(phb3) v(phb4)
-+ v(xa.vop) v(xa.von) v(xb.vop) v(xb.von) v(xa.xcore.vbp) v(xa.outp) v(xa.outn) v(vdda) vdda#branch
++ v(xa.xfrontend.vop) v(xa.xfrontend.von) v(xb.xfrontend.vop) v(xb.xfrontend.von) v(xa.xcore.vbp) v(xa.outp) v(xa.outn) v(vdda) vdda#branch
 tran 100p 232n 0 100p
 
 * the icarus counters run for one analysis, so the biased state is read from the first point:

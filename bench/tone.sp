@@ -40,8 +40,8 @@ cch2 ch2 vssd 50f
 * with optran deselected a failed operating point stops the run instead of becoming a transient one
 optran 1 1 1 0 10u 0
 save v(out1p) v(out1n) v(out2p) v(out2n) v(ph1) v(ph2) v(ph3) v(ph4) v(vdda) vdda#branch
-+ v(xdut.xswitches.gch1_p) v(xdut.xswitches.gch2_p) v(xdut.xcore.vbp)
-+ v(xdut.outp) v(xdut.outn) v(xdut.xcore.vcmo) v(xdut.vop) v(xdut.von) v(xdut.xp) v(xdut.xn) v(xdut.topp) v(xdut.topn)
++ v(xdut.xfrontend.xswitches.gch1_p) v(xdut.xfrontend.xswitches.gch2_p) v(xdut.xcore.vbp)
++ v(xdut.outp) v(xdut.outn) v(xdut.xcore.vcmo) v(xdut.xfrontend.vop) v(xdut.xfrontend.von) v(xdut.xfrontend.xp) v(xdut.xfrontend.xn) v(xdut.topp) v(xdut.topn)
 tran 100p 1.78u 0 100p
 
 * the icarus counter runs for one analysis, so the biased state is read from the first point:
@@ -125,7 +125,7 @@ let vcmo = v(xdut.xcore.vcmo)
 let dev_p = abs(v(xdut.outp) - vcmo)
 let dev_n = abs(v(xdut.outn) - vcmo)
 let out_dev = 0.5*(dev_p + dev_n + abs(dev_p - dev_n))
-let node_low = lower(lower(lower(v(xdut.vop), v(xdut.von)), lower(v(xdut.xp), v(xdut.xn))), lower(v(xdut.topp), v(xdut.topn)))
+let node_low = lower(lower(lower(v(xdut.xfrontend.vop), v(xdut.xfrontend.von)), lower(v(xdut.xfrontend.xp), v(xdut.xfrontend.xn))), lower(v(xdut.topp), v(xdut.topn)))
 let gap_dev = 0
 let gap_low = 10
 let gaps = 0
@@ -169,7 +169,7 @@ foreach channel 1 2
       let held = 10
       let high = -10
       let low = 10
-      meas tran t_open when v(xdut.xswitches.gch{$channel}_p)=$&half_supply fall=1 td=$&tk
+      meas tran t_open when v(xdut.xfrontend.xswitches.gch{$channel}_p)=$&half_supply fall=1 td=$&tk
       let t_start = t_open + 2n
       meas tran t_next when v($turn)=0.9 rise=1 td=$&t_start
       if (t_open > tk + 15n) & (t_open < tk + 25n) & (t_next > t_start) & (t_next < tk + 52n)

@@ -7,9 +7,12 @@ benches (``tone``, ``settle``, ``offset`` and the model's ramp through the
 whole SHA) run its RTL in Icarus inside ngspice, which takes a ninth of the
 CPU time, and drive the switch block through the same port buffer at
 transistor level. The ``timing`` bench drives the switch block from kit
-inverters, and the ``startup`` bench runs the core without phases. Both forms feed the same analog netlist: ``spice/arasha.spice`` holds
-``arasha_sha``, the SHA without its phase generator, and ``arasha``, which is
-``arasha_sha`` with ``arasha_phases`` on its ph1 to ph4.
+inverters, and the ``startup`` bench runs the core without phases. Both forms feed the same analog netlist. ``spice/arasha.spice`` holds
+``arasha_frontend`` (the input buffers, the switch block, Cs and Co),
+``arasha_sha``, which is the front end and ``arasha_core`` without the phase
+generator, and ``arasha``, which is ``arasha_sha`` with ``arasha_phases`` on
+its ph1 to ph4. The hold benches of ``bench/hold.spice`` use the same front
+end.
 
 =======================  ==========================================  =====================================
 bench                    phase generator                             level above it

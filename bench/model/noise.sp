@@ -33,7 +33,7 @@ noise v(xq.xenv.xsha.out1p, xq.xenv.xsha.out1n) vqp dec 20 1e3 1e11
 let hold_noise_v = noise2.onoise_total
 echo "hold_noise_v = $&hold_noise_v"
 
-noise v(xq.xenv.xsha.bufp, xq.xenv.xsha.bufn) vqp lin 1 10e6 10e6
+noise v(xq.xenv.xsha.xfrontend.bufp, xq.xenv.xsha.xfrontend.bufn) vqp lin 1 10e6 10e6
 let buffer_noise_density = noise3.onoise_spectrum
 echo "buffer_noise_density = $&buffer_noise_density"
 .endc

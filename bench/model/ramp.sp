@@ -44,7 +44,7 @@ cch2 ch2 vssd 50f
 * with optran deselected a failed operating point stops the run instead of becoming a transient one
 optran 1 1 1 0 10u 0
 save v(out1p) v(out1n) v(out2p) v(out2n) v(sinp) v(sinn) v(ph1) v(ph2) v(ph3) v(ph4)
-+ v(xdut.eq) v(xdut.xswitches.gin_p) v(xdut.xswitches.gfb_p) v(xdut.xswitches.gch1_p) v(vdda)
++ v(xdut.eq) v(xdut.xfrontend.xswitches.gin_p) v(xdut.xfrontend.xswitches.gfb_p) v(xdut.xfrontend.xswitches.gch1_p) v(vdda)
 + v(xdut.xcore.vbp) v(xdut.outp) v(xdut.outn) vdda#branch
 tran 100p 362n 0 100p
 
@@ -109,9 +109,9 @@ let t_pre = 0
 let t_fb = 0
 let t_ch = 0
 meas tran t_top when v(xdut.eq)=$&half_supply fall=1 td=$&tstart
-meas tran t_pre when v(xdut.xswitches.gin_p)=$&half_supply fall=1 td=$&tstart
-meas tran t_fb when v(xdut.xswitches.gfb_p)=$&half_supply rise=1 td=$&t_pre
-meas tran t_ch when v(xdut.xswitches.gch1_p)=$&half_supply fall=1 td=$&t_fb
+meas tran t_pre when v(xdut.xfrontend.xswitches.gin_p)=$&half_supply fall=1 td=$&tstart
+meas tran t_fb when v(xdut.xfrontend.xswitches.gfb_p)=$&half_supply rise=1 td=$&t_pre
+meas tran t_ch when v(xdut.xfrontend.xswitches.gch1_p)=$&half_supply fall=1 td=$&t_fb
 if (t_top > tstart) & (t_pre > t_top) & (t_fb > t_pre) & (t_ch > t_fb) & (t_ch < tend)
   let precharge_lag_s = t_pre - t_top
   let hold_time_s = t_ch - t_fb

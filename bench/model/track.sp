@@ -49,10 +49,10 @@ else
 end
 
 * one tone period after 20 ns of tracking
-save v(xdut.xp) v(xdut.xn) v(xdut.topp) v(xdut.topn) v(sinp) v(sinn)
+save v(xdut.xfrontend.xp) v(xdut.xfrontend.xn) v(xdut.topp) v(xdut.topn) v(sinp) v(sinn)
 tran 10p 132n 25.33333n 10p
 linearize
-let held = v(xdut.xp) - v(xdut.topp) - v(xdut.xn) + v(xdut.topn)
+let held = v(xdut.xfrontend.xp) - v(xdut.topp) - v(xdut.xfrontend.xn) + v(xdut.topn)
 let input = v(sinp) - v(sinn)
 set wr_singlescale
 set wr_vecnames

@@ -8,7 +8,7 @@ vdda vdda 0 {vdd}
 ven en 0 pwl(0 0 {en_rise} 0 {en_rise + 0.1n} {vdd})
 vph1 xdut.ph1 0 pulse(0 {vdd} 30n 0.1n 0.1n 9.3n 25n)
 vph3 xdut.ph3 0 pulse(0 {vdd} 30n 0.1n 0.1n 21.8n 50n)
-vvbp xdut.xcore.vbp 0 pwl(0 {vbp_start} 200n {vbp_end})
+vvbp xdut.xsha.xcore.vbp 0 pwl(0 {vbp_start} 200n {vbp_end})
 vout1n out1n 0 0
 vout2n out2n 0 0
 vout1p out1p 0 pwl(0 {s1+e0} 50n {s1+e0} 99.5n {s1+e0} 100n {s1+e2} 149.5n {s1+e2} 150n {s1+e4}

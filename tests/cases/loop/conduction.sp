@@ -15,9 +15,12 @@ xmfb_n vss nfet_01v8_lvt overdrive={fb_n}
 xmch1_p vss nfet_01v8_lvt overdrive={ch1_p}
 xmch1_n vss nfet_01v8_lvt overdrive={ch1_n}
 .ends
-.subckt sha vss params: fb_p=0.3 fb_n=0.3 ch1_p=0.3 ch1_n=0.3 vop=0.86
+.subckt frontend vss params: fb_p=0.3 fb_n=0.3 ch1_p=0.3 ch1_n=0.3 vop=0.86
 xswitches vss switches fb_p={fb_p} fb_n={fb_n} ch1_p={ch1_p} ch1_n={ch1_n}
 vvop vop vss {vop}
+.ends
+.subckt sha vss params: fb_p=0.3 fb_n=0.3 ch1_p=0.3 ch1_n=0.3 vop=0.86
+xfrontend vss frontend fb_p={fb_p} fb_n={fb_n} ch1_p={ch1_p} ch1_n={ch1_n} vop={vop}
 .ends
 .subckt env vss params: fb_p=0.3 fb_n=0.3 ch1_p=0.3 ch1_n=0.3 vop=0.86
 xsha vss sha fb_p={fb_p} fb_n={fb_n} ch1_p={ch1_p} ch1_n={ch1_n} vop={vop}

@@ -34,15 +34,8 @@ v1 plus minus pwl(0 0 {tp0+150n+25n*index+22.5n} 0 {tp0+150n+25n*index+22.6n} {v
 + {tp0+150n+25n*index+23.5n} {value} {tp0+150n+25n*index+23.6n} 0)
 .ends
 
-.subckt sha vss params: tp0=5n bias=1.0 stuck_gate=1000
-xcore vss core bias={bias}
+.subckt frontend vss params: tp0=5n stuck_gate=1000
 xswitches vss switches tp0={tp0} stuck={stuck_gate}
-
-* opamp outputs 50 mV off vcmo in every gap and 300 mV off outside the gaps
-voutp outp p1 pulse(0.65 0.9 {tp0+0.3n} 100p 100p 21n 25n)
-xbump_p p1 vss gapbump tp0={tp0} index={gap_p} value={dev_p-0.05}
-voutn outn n1 pulse(0.55 0.3 {tp0+0.3n} 100p 100p 21n 25n)
-xbump_n n1 vss gapbump tp0={tp0} index={gap_n} value={0.05-dev_n}
 
 * hold nodes, xp dipping below vssa while the buffers drive it, outside the gaps
 xvop vop v1 gapbump tp0={tp0} index={gap_vop} value={low_vop-0.5}
@@ -50,6 +43,19 @@ vvop v1 vss 0.5
 vvon von vss 0.5
 vxp xp vss pulse(0.4 -0.2 {tp0+1n} 100p 100p 7n 25n)
 vxn xn vss 0.4
+.ends
+
+.subckt sha vss params: tp0=5n bias=1.0 stuck_gate=1000
+xcore vss core bias={bias}
+xfrontend vss frontend tp0={tp0} stuck_gate={stuck_gate}
+
+* opamp outputs 50 mV off vcmo in every gap and 300 mV off outside the gaps
+voutp outp p1 pulse(0.65 0.9 {tp0+0.3n} 100p 100p 21n 25n)
+xbump_p p1 vss gapbump tp0={tp0} index={gap_p} value={dev_p-0.05}
+voutn outn n1 pulse(0.55 0.3 {tp0+0.3n} 100p 100p 21n 25n)
+xbump_n n1 vss gapbump tp0={tp0} index={gap_n} value={0.05-dev_n}
+
+* top plates
 vtopp topp vss 0.3
 xtopn topn t1 gapbump tp0={tp0} index={gap_topn} value={low_topn-0.3}
 vtopn t1 vss 0.3
