@@ -3,7 +3,7 @@ arasha enable: held samples of a steady input from the rise of en until they set
 .include spice/arasha_core.spice
 .include spice/arasha.spice
 .param vcmin=0.3 level=0.45 tclk=3.125n ten=20n
-.csparam ten={ten}
+.csparam ten={ten} tclk={tclk}
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
@@ -34,6 +34,7 @@ cch2 ch2 vssd 50f
 
 .control
 save v(out1p) v(out1n) v(out2p) v(out2n) v(xdut.ph1) v(xdut.ph3) v(en) v(xdut.xsha.xcore.vbp) v(vdda)
++ v(clk) v(xdut.xsha.eq) v(ch1)
 tran 100p 720n 0 100p
 
 * begin measure enable
@@ -131,5 +132,62 @@ else
   echo "found $&found of $&periods samples, settled spread $&spread V, first valid sample $&first_valid: no figure"
 end
 * end measure enable
+
+* begin measure interface
+* over the last eight periods: the aperture delay from the clock edge that enters step 3 to
+* the S_top gate (eq) falling through half supply, and for channel 1 the delay from the clock
+* edge that enters step 7 to ch1 at half supply and its fall time from 90 % to 10 %. the edges
+* are counted on the bench clock from the one that started the first period (tp0), so a delay
+* longer than a clock period is read as it is. every value starts where it fails
+let low_level = 0.1*vsup
+let high_level = 0.9*vsup
+let t_clock = 0
+meas tran t_clock when v(clk)=$&half rise=1
+let first_edge = floor((tp0 - t_clock)/tclk)
+let apertures = vector(8)
+let channel_delays = vector(4)
+let channel_falls = vector(4)
+let events = 0
+let k = 0
+while k < 8
+  let t_edge = t_clock + (first_edge + 8*(periods - 8 + k) + 3)*tclk
+  let t_eq = 0
+  meas tran t_eq when v(xdut.xsha.eq)=$&half fall=1 td=$&t_edge
+  if (t_clock > 0) & (t_eq > t_edge) & (t_eq < t_edge + 12.5n)
+    let events = events + 1
+  end
+  let apertures[k] = t_eq - t_edge
+  let k = k + 1
+end
+let k = 0
+while k < 4
+  let j = 2*floor((periods - 1)/2) - 2*(3 - k)
+  let t_edge = t_clock + (first_edge + 8*j + 7)*tclk
+  let t_half = 0
+  let t_high = 0
+  let t_low = 0
+  meas tran t_half when v(ch1)=$&half fall=1 td=$&t_edge
+  meas tran t_high when v(ch1)=$&high_level fall=1 td=$&t_edge
+  meas tran t_low when v(ch1)=$&low_level fall=1 td=$&t_edge
+  if (t_clock > 0) & (t_high > t_edge) & (t_half > t_high) & (t_low > t_half) & (t_low < t_edge + 12.5n)
+    let events = events + 1
+  end
+  let channel_delays[k] = t_half - t_edge
+  let channel_falls[k] = t_low - t_high
+  let k = k + 1
+end
+if events = 12
+  let aperture_ps = 1e12*mean(apertures)
+  let aperture_spread_ps = 1e12*(vecmax(apertures) - vecmin(apertures))
+  let ch_delay_ps = 1e12*mean(channel_delays)
+  let ch_fall_ps = 1e12*mean(channel_falls)
+  echo "aperture_ps = $&aperture_ps"
+  echo "aperture_spread_ps = $&aperture_spread_ps"
+  echo "ch_delay_ps = $&ch_delay_ps"
+  echo "ch_fall_ps = $&ch_fall_ps"
+else
+  echo "found $&events of 12 clock and phase events: no interface figure"
+end
+* end measure interface
 .endc
 .end
