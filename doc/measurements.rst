@@ -6,12 +6,13 @@ with ``meas`` statements, worst-of loops, thresholds and checks that a
 measure found its point. These lines are tested on their own by
 ``tests/test_bench_*.py``. A test takes the deck's control section exactly as
 it stands, puts it in place of the ``MEASURES`` line of a small circuit under
-``tests/cases/<deck>/`` and runs it with ``ngspice -b``. For the loop deck it
-takes the lines between ``* begin measure conduction`` and
-``* end measure conduction`` alone, because the rest of that section is the
-return ratio, which ``tests/test_return_ratio.py`` covers. The decks of the
-phase generator (``bench/phases.sp``) and of the core's own start-up
-(``bench/core_startup.sp``) have no such tests.
+``tests/cases/<deck>/`` and runs it with ``ngspice -b``. Where a deck has
+blocks between ``* begin measure NAME`` and ``* end measure NAME``, a test
+takes such a block alone: the loop deck's conduction check and its worst of
+the three levels (the return ratio is covered by
+``tests/test_return_ratio.py``), and the enable deck's settling and interface
+blocks. The control section of ``bench/hold_levels.spice`` is tested whole.
+The deck of the phase generator (``bench/phases.sp``) has no such tests.
 
 The test circuits are made of PWL and pulse sources, resistors and
 behavioural sources, with subcircuit instances named as in the benches
@@ -48,14 +49,16 @@ non-zero or print no figure. A line that ngspice prints for an undefined value
      - Channel lag of 85.6 ns or 83.2 ns (84.375 ns planned, 1 ns allowed),
        sampling edge at 114.5 ns or 111.2 ns (112.85 ns planned, 1.5 ns
        allowed), a channel that never opens a third time, no ``xa.ph1``,
-       no held sample, an unbiased operating point.
+       no held sample, an unbiased first point, a phase of the second copy
+       high at the first point, a failed operating point.
    * - ``offset``
      - ``channel_offset_mv``
      - Channel 1 holds 1, 2 and 6 mV and channel 2 holds 0.5, 1 and 1.5 mV,
        each for 4 ns around its reading and 50 mV elsewhere, which gives
        2.0 mV with the channels either way round.
      - A run that ends before the last reading, a ph3 that never rises or is
-       missing, a missing channel output, an unbiased operating point.
+       missing, a missing channel output, an unbiased first point, a phase
+       high at the first point, a failed operating point.
    * - ``startup``
      - ``enable_error_pct``, ``ramp_error_pct``, ``enable_final_error_pct``,
        ``ramp_final_error_pct``, ``enable_settle_ns``, ``ramp_settle_ns``
@@ -69,13 +72,20 @@ non-zero or print no figure. A line that ngspice prints for an undefined value
      - A run that starts enabled, a reference at a fifth of the design
        current, a missing ``vcmi`` of the ramp copy, a missing ``vcasn``
        in both cores.
+   * - ``core_startup``
+     - the same as ``startup``
+     - The same control section as ``startup``, on the drawn core alone, with
+       the same known traces.
+     - A missing trace, a run that starts enabled, a reference far from its
+       design current.
    * - ``headroom``
      - ``headroom_min_v``
      - Margins of 0.3 V with one device at 0.17 V give 0.17 V and that
        device's name. 0.12 V on the first or the last of the 13 devices gives
        0.12 V, and a device in triode at -0.05 V gives -0.05 V.
      - An unbiased operating point, one device missing, the nfet devices
-       renamed.
+       renamed, opamp outputs more than 5 mV apart, a top plate more than
+       1 mV off ``vcmi`` (a transient operating point).
    * - ``buffer``
      - ``gain_min``, ``cs_vsd_min_v``
      - A follower with a gain of 0.95 gives 0.95 and 0.33875 V. A gain that
@@ -85,11 +95,50 @@ non-zero or print no figure. A line that ngspice prints for an undefined value
      - An unbiased operating point, a missing output, a missing input source
        (the sweep fails and ngspice exits with 1).
    * - ``loop``
-     - conduction check, no figure
-     - Each of the four switches passes at 0.11 V of overdrive, and the
-       output nodes pass at 15 mV either side of vssa.
-     - Overdrive of 0.09 V on any switch, 25 mV on either output node, a
-       missing output node, a missing first or last switch.
+     - ``pm_deg``, ``cm_pm_deg``, the conduction check
+     - Each of the four switches passes at 0.11 V of overdrive, and the held
+       output node is read as 0.86 V. Margins of 83, 84 and 85 degrees and
+       72, 73 and 74 degrees give 83 and 72 degrees, and 61 and 58 degrees
+       are found at whichever of the three levels they stand.
+     - Overdrive of 0.09 V on any switch, a missing output node, a missing
+       first or last switch, levels whose p output node spans 0.32 V or runs
+       backwards, a level with no margin.
+   * - ``hold_levels``
+     - the held levels as parameters
+     - Nodes at 0.60 V, 0.86 V and 1.12 V with gates 1.7 V above them, read
+       at 48 ns, 98 ns and 148 ns, become ``hold1_vop`` = 0.60 V,
+       ``hold2_gfb_p`` = 2.56 V and the rest, and the holds return to 1 MH.
+       A gate 0.95 V above its node is accepted.
+     - A gate 0.85 V above its node at the first or last level or on the
+       channel switch, a missing output node or bottom plate.
+   * - ``enable``
+     - ``enable_valid_ns``, ``enable_valid_samples``,
+       ``enable_first_sample_ns``, ``enable_first_error_mv``
+     - Samples 5, 4, 2, 1.5, 0.5 and 0.2 mV off their channel's settled
+       value give sample 4, taken 119.4 ns after en, and 5 mV on the first.
+       A 1.1 mV error sets the start and a 0.9 mV one does not, either sign.
+       A late error on either channel moves the start past it.
+     - The last samples spread by 1 mV, a run that starts enabled, a
+       missing ph1 or channel output, an en that never rises.
+   * - ``enable`` (interface)
+     - ``aperture_ps``, ``aperture_spread_ps``, ``ch_delay_ps``,
+       ``ch_fall_ps``
+     - The S_top gate 600 ps after each clock edge that enters step 3 gives
+       600 ps with no spread, and 1.4 ns in the first or the last of the
+       eight periods read gives 700 ps and 800 ps. 3.3 ns is read as it is,
+       because the edges are counted from the first period. ch1 falling
+       500 ps after its edge over a 200 ps ramp gives 500 ps and 160 ps.
+     - A gate that does not fall within 12.5 ns of its edge, a missing clock,
+       S_top gate or ch1.
+   * - ``power``
+     - ``power_mw``, ``vdda_mw``, ``vddd_mw``
+     - 2 mA and 1 mA at 1.8 V give 3.6 mW each, and a 4 mA burst over a
+       quarter of the window adds 1.8 mW. A burst that overlaps the window by
+       10 ns at either end adds a fifth of its power, and bursts outside the
+       window count nothing.
+     - A window that ends after the run, a channel that never turns, a
+       missing supply current, an unbiased first point, a phase high at the
+       first point, a failed operating point.
    * - ``switches``
      - ``ron_in_max_ohm``, ``ron_pre_max_ohm``, ``ron_fb_max_ohm``,
        ``ron_ch_max_ohm``, ``ron_in_ratio``, ``ch_charge_fc``,
@@ -132,7 +181,9 @@ non-zero or print no figure. A line that ngspice prints for an undefined value
      - A ph2 that stays high over a period end, a ph1 that rises more than
        5 ns after ph2 falls, a channel gate that stays on in hold 0, 7 or 31,
        a missing ``vcmo``, ``topn``, channel gate or channel output, an
-       unbiased operating point.
+       unbiased first point, a phase high at the first point, a failed
+       operating point, and for the record a last sample past the end of the
+       run or a channel that never turns.
 
 Guards
 ------
