@@ -41,36 +41,36 @@ set devices {
     bias   MR1   pfet_01v8      48      1      4   4    vsink   vbp     vdda
     bias   MR2   nfet_01v8      64      2      8   4    vsink   vsink   vssa
     bias   MR3   nfet_01v8      1       0.15   1   1    vsink   enb     vssa
-    bias   R2A   res_high_po    1.41    12.75  1   1    vdda    -       pmid
+    bias   MC9   pfet_01v8      32      0.15   4   4    ptop    enb     vdda
+    bias   R2A   res_high_po    1.41    12.75  1   1    ptop    -       pmid
     bias   R2B   res_high_po    1.41    12.75  1   1    pmid    -       ptail
-    bias   MC1   pfet_01v8      27.44   0.35   4   2    dr      vcmi    ptail
+    bias   MC1   pfet_01v8      27.44   0.35   4   2    shift   vcmi    ptail
     bias   MC2   nfet_01v8      32      2      4   2    shift   vsink   vssa
-    bias   MC3   pfet_01v8_lvt  73.12   0.5    8   4    shift   vcasp   dr
     bias   MC4   nfet_01v8_lvt  20      10     1   1    vssa    shift   vssa
     bias   MC5   nfet_01v8_lvt  16      0.5    4   2    vdda    shift   vcmi
     bias   MC6   nfet_01v8      64      2      8   4    vcmi    vsink   vssa
     bias   MC7   nfet_01v8      0.42    0.15   1   1    shift   enb     vssa
     bias   MC8   nfet_01v8      1       0.15   1   1    vcmi    enb     vssa
     bias   C1    cap_mim_m3_1   22.3    22.3   4   4    vcmi    -       vssa
-    bias   R3    res_high_po    1.41    18.19  1   1    vdda    -       ptail2
-    bias   R4    res_high_po    1.41    5.88   1   1    ptail2  -       pdrain
-    bias   MQ1   pfet_01v8_lvt  146.24  0.5    16  4    vcasp   vcasp   pdrain
-    bias   MQ2   nfet_01v8      64      2      8   4    vcasp   vsink   vssa
-    bias   MQ3   pfet_01v8      1       0.15   1   1    vcasp   en      vdda
+    bias   MQ1   pfet_01v8_lvt  73.12   0.5    8   4    vcasp   vcasp   ctop
+    bias   MQ2   nfet_01v8      32      2      4   2    vcasp   vsink   vssa
+    bias   MQ3   nfet_01v8      1       0.15   1   1    vcasp   enb     vssa
     bias   MN1   pfet_01v8      24      1      2   2    vcasn   vbp     vdda
     bias   MN2   nfet_01v8_lvt  13.72   0.5    4   1    vcasn   vcasn   nload
     bias   R5    res_high_po    1.41    21     1   1    nload   -       vssa
     bias   MN3   nfet_01v8      1       0.15   1   1    vcasn   enb     vssa
-    bias   MO1   pfet_01v8      12      1      1   1    vcmo    vbp     vdda
-    bias   MO2   nfet_01v8_lvt  24      0.5    6   3    vcmo    vcmo    oload
-    bias   R6    res_high_po    0.35    1      1   1    oload   -       vssa
+    bias   MO1   pfet_01v8      48      1      4   4    ctop    vbp     vdda
+    bias   R3    res_high_po    1.41    19.7   1   1    ctop    -       vcmo
+    bias   MO2   nfet_01v8_lvt  48      0.5    12  6    vcmo    vcmo    oload
+    bias   R6A   res_high_po    0.35    1      1   1    oload   -       vssa
+    bias   R6B   res_high_po    0.35    1      1   1    oload   -       vssa
     bias   MO3   nfet_01v8      1       0.15   1   1    vcmo    enb     vssa
     bias   C2    cap_mim_m3_1   22.3    22.3   2   2    vcmo    -       vssa
 }
 
 # nets shared by the blocks; any other net is local to its block and named
 # block:net here. The bus under the blocks carries the first group, bottom first.
-set bus {vssa vdda vcmi vcasp vcasn vbp vcmo bias:shift vcmfb}
+set bus {vssa vdda vcmi vcasp vcasn vbp vcmo bias:ctop bias:ptop bias:shift vcmfb}
 set shared [concat $bus {inp inn outp outn cmp cmn eq en vbuf}]
 
 # ports, labelled on the bus or else on a column of their block
@@ -671,12 +671,12 @@ proc draw_caps {names x0 y0 bus_lines} {
 
 # bias: the vbp mirror and the vn and vsink mirrors as common-centroid arrays
 set bias [list \
-    n [list {bias:R1A bias:R1B bias:R6}] \
+    n [list {bias:R1A bias:R1B bias:R6A bias:R6B}] \
     n [list [dummies [spread {bias:M2 bias:M1 bias:MB2}]]] \
     n [list [dummies [spread {bias:MR2 bias:MQ2 bias:MC6 bias:MC2}]]] \
     n [list [concat [dummies [spread {bias:MC5 bias:MO2}]] bias:MC4]] \
-    n [list {bias:MS2 bias:MS3 bias:MI2 bias:MP2 bias:MS4 bias:MC7 bias:MC8 bias:MN3 bias:MO3 bias:MR3}] \
-    p [list {bias:MI1 bias:MP1 bias:MB3 bias:MQ3 bias:MS1}] \
+    n [list {bias:MS2 bias:MS3 bias:MI2 bias:MP2 bias:MS4 bias:MC7 bias:MC8 bias:MN3 bias:MO3 bias:MR3 bias:MQ3}] \
+    p [list {bias:MI1 bias:MP1 bias:MB3 bias:MS1 bias:MC9 bias:MC9 bias:MC9 bias:MC9}] \
     p [list [dummies [spread {bias:M3 bias:M4 bias:MR1 bias:MB1 bias:MN1 bias:MO1}]]]]
 
 # cmfb: both sensing pairs in one array
@@ -694,11 +694,11 @@ foreach {a b} {opamp:M1 opamp:M2 opamp:M3 opamp:M4 opamp:M5 opamp:M6 opamp:M7 op
     set partner($b) $a
 }
 set opamp [list \
-    n [list {bias:R5 bias:R2A bias:R3 bias:R4 bias:R2B}] \
+    n [list {bias:R5 bias:R2A bias:R3 bias:R2B}] \
     n [list [mirrored {~opamp:M7 opamp:M7 opamp:M8 opamp:M8 opamp:M7}]] \
     n [list [mirrored {~opamp:M5 opamp:M5} bias:MN2] [concat <> [mirrored {~opamp:M6 opamp:M6} opamp:M10]]] \
-    p [list [mirrored {~bias:MQ1 bias:MQ1 bias:MC3 opamp:M3 opamp:M4}]] \
-    p [list [concat <> [mirrored {~bias:MQ1 bias:MQ1 bias:MC3 opamp:M4 opamp:M3}]]] \
+    p [list [mirrored {~bias:MQ1 bias:MQ1 opamp:M3 opamp:M4}]] \
+    p [list [concat <> [mirrored {~bias:MQ1 bias:MQ1 opamp:M4 opamp:M3}]]] \
     p [list [mirrored {~opamp:M1 opamp:M1} bias:MC1] [concat <> [mirrored {~opamp:M2 opamp:M2} bias:MC1]]] \
     p [list [mirrored {~opamp:MT opamp:MT opamp:MT opamp:MT} opamp:MT]]]
 

@@ -136,9 +136,9 @@ C {devices/lab_pin.sym} 380 1200 0 0 {name=l76 lab=enb}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l77 lab=vssa}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l78 lab=vssa}
 
-T {vcmi, replica of the tail, input pair and pmos cascode in a loop} -20 1400 0 0 0.3 0.3 {}
+T {vcmi, replica of the tail and input pair in a loop} -20 1400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=R2A W=1.41 L=12.75 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1470 0 0 {name=l79 lab=vdda}
+C {devices/lab_pin.sym} 0 1470 0 0 {name=l79 lab=ptop}
 C {devices/lab_pin.sym} 0 1530 0 0 {name=l80 lab=pmid}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l81 lab=vssa}
 T {R2A and R2B in series, the tail vsd at 50 uA} -20 1550 0 0 0.2 0.2 {}
@@ -149,15 +149,15 @@ C {devices/lab_pin.sym} 80 1500 0 0 {name=l84 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1500 0 0 {name=MC1 L=0.35 W=27.44 nf=4 mult=1 ad=3.9788 as=5.9682 pd=28.6 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1470 0 0 {name=l85 lab=ptail}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=l86 lab=vcmi}
-C {devices/lab_pin.sym} 220 1530 0 0 {name=l87 lab=dr}
+C {devices/lab_pin.sym} 220 1530 0 0 {name=l87 lab=shift}
 C {devices/lab_pin.sym} 220 1500 0 0 {name=l88 lab=vdda}
-T {input pair fingers at its density, gate on vcmi} 180 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=MC3 L=0.5 W=73.12 nf=8 mult=1 ad=10.6024 as=13.253 pd=75.44 ps=94.3 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 1470 0 0 {name=l89 lab=dr}
-C {devices/lab_pin.sym} 380 1500 0 0 {name=l90 lab=vcasp}
-C {devices/lab_pin.sym} 420 1530 0 0 {name=l91 lab=shift}
+T {input pair fingers at its density, gate on vcmi, drain on shift} 180 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=MC9 L=0.15 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1470 0 0 {name=l89 lab=vdda}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=l90 lab=enb}
+C {devices/lab_pin.sym} 420 1530 0 0 {name=l91 lab=ptop}
 C {devices/lab_pin.sym} 420 1500 0 0 {name=l92 lab=vdda}
-T {pmos cascode fingers at its density, so MC1 sits at the vsd of the pair} 380 1550 0 0 0.2 0.2 {}
+T {wide, a few mV in series with R2; cuts the replica path when disabled} 380 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=MC2 L=2 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1470 0 0 {name=l93 lab=shift}
 C {devices/lab_pin.sym} 580 1500 0 0 {name=l94 lab=vsink}
@@ -198,34 +198,25 @@ C {devices/lab_pin.sym} 1800 1470 0 0 {name=l117 lab=vssa}
 C {devices/lab_pin.sym} 1800 1530 0 0 {name=l118 lab=vcmi}
 T {4 pF decoupling, bottom plate on vcmi} 1780 1550 0 0 0.2 0.2 {}
 
-T {vcasp, tail, pair and cascode replica} -20 1700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=R3 W=1.41 L=18.19 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1770 0 0 {name=l119 lab=vdda}
-C {devices/lab_pin.sym} 0 1830 0 0 {name=l120 lab=ptail2}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l121 lab=vssa}
-T {tail and pair vsd at 100 uA} -20 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1800 0 0 {name=R4 W=1.41 L=5.88 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 1770 0 0 {name=l122 lab=ptail2}
-C {devices/lab_pin.sym} 200 1830 0 0 {name=l123 lab=pdrain}
-C {devices/lab_pin.sym} 180 1800 0 0 {name=l124 lab=vssa}
-T {pair vsd, vdsat + 0.05 V to 0.2 V} 180 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=MQ1 L=0.5 W=146.24 nf=16 mult=1 ad=21.2048 as=23.8554 pd=150.88 ps=169.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 1770 0 0 {name=l125 lab=pdrain}
-C {devices/lab_pin.sym} 380 1800 0 0 {name=l126 lab=vcasp}
-C {devices/lab_pin.sym} 420 1830 0 0 {name=l127 lab=vcasp}
-C {devices/lab_pin.sym} 420 1800 0 0 {name=l128 lab=vdda}
-T {pmos cascode fingers at its density, 100 uA} 380 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=MQ2 L=2 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1770 0 0 {name=l129 lab=vcasp}
-C {devices/lab_pin.sym} 580 1800 0 0 {name=l130 lab=vsink}
-C {devices/lab_pin.sym} 620 1830 0 0 {name=l131 lab=vssa}
-C {devices/lab_pin.sym} 620 1800 0 0 {name=l132 lab=vssa}
-T {as MR2} 580 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=MQ3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1770 0 0 {name=l133 lab=vdda}
-C {devices/lab_pin.sym} 780 1800 0 0 {name=l134 lab=en}
-C {devices/lab_pin.sym} 820 1830 0 0 {name=l135 lab=vcasp}
-C {devices/lab_pin.sym} 820 1800 0 0 {name=l136 lab=vdda}
+T {vcasp, cascode replica standing on vcmo} -20 1700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MQ1 L=0.5 W=73.12 nf=8 mult=1 ad=10.6024 as=13.253 pd=75.44 ps=94.3 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1770 0 0 {name=l125 lab=ctop}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l126 lab=vcasp}
+C {devices/lab_pin.sym} 20 1830 0 0 {name=l127 lab=vcasp}
+C {devices/lab_pin.sym} 20 1800 0 0 {name=l128 lab=vdda}
+T {pmos cascode fingers at its density, 50 uA, so the cascode source sits at ctop} -20 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1800 0 0 {name=MQ2 L=2 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1770 0 0 {name=l129 lab=vcasp}
+C {devices/lab_pin.sym} 180 1800 0 0 {name=l130 lab=vsink}
+C {devices/lab_pin.sym} 220 1830 0 0 {name=l131 lab=vssa}
+C {devices/lab_pin.sym} 220 1800 0 0 {name=l132 lab=vssa}
+T {as MR2, 50 uA; in triode at ss and -40 C, where vcasp falls to 0.07 V and MQ1 runs below its density} 180 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MQ3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1770 0 0 {name=l133 lab=vcasp}
+C {devices/lab_pin.sym} 380 1800 0 0 {name=l134 lab=enb}
+C {devices/lab_pin.sym} 420 1830 0 0 {name=l135 lab=vssa}
+C {devices/lab_pin.sym} 420 1800 0 0 {name=l136 lab=vssa}
+T {pulls vcasp low when disabled, so MQ1 sees no voltage and leaks nothing} 380 1850 0 0 0.2 0.2 {}
 
 T {vcasn, load drop and cascode replica} -20 2000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MN1 L=1 W=24 nf=2 mult=1 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -251,29 +242,39 @@ C {devices/lab_pin.sym} 580 2100 0 0 {name=l149 lab=enb}
 C {devices/lab_pin.sym} 620 2130 0 0 {name=l150 lab=vssa}
 C {devices/lab_pin.sym} 620 2100 0 0 {name=l151 lab=vssa}
 
-T {vcmo, output stack replica} -20 2300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MO1 L=1 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {vcmo, output stack replica, and ctop above it} -20 2300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MO1 L=1 W=48 nf=4 mult=1 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2370 0 0 {name=l152 lab=vdda}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l153 lab=vbp}
-C {devices/lab_pin.sym} 20 2430 0 0 {name=l154 lab=vcmo}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=l154 lab=ctop}
 C {devices/lab_pin.sym} 20 2400 0 0 {name=l155 lab=vdda}
-T {one unit} -20 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2400 0 0 {name=MO2 L=0.5 W=24 nf=6 mult=1 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 2370 0 0 {name=l156 lab=vcmo}
-C {devices/lab_pin.sym} 180 2400 0 0 {name=l157 lab=vcmo}
-C {devices/lab_pin.sym} 220 2430 0 0 {name=l158 lab=oload}
-C {devices/lab_pin.sym} 220 2400 0 0 {name=l159 lab=vssa}
-T {cascode type at under a third of its density, whose falling vgs offsets the rising drop on R6 over temperature} 180 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 2400 0 0 {name=R6 W=0.35 L=1 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 2370 0 0 {name=l160 lab=oload}
-C {devices/lab_pin.sym} 400 2430 0 0 {name=l161 lab=vssa}
-C {devices/lab_pin.sym} 380 2400 0 0 {name=l162 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2400 0 0 {name=MO3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 2370 0 0 {name=l163 lab=vcmo}
-C {devices/lab_pin.sym} 580 2400 0 0 {name=l164 lab=enb}
-C {devices/lab_pin.sym} 620 2430 0 0 {name=l165 lab=vssa}
-C {devices/lab_pin.sym} 620 2400 0 0 {name=l166 lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2400 0 0 {name=C2 model=cap_mim_m3_1 W=22.3 L=22.3 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 800 2370 0 0 {name=l167 lab=vssa}
-C {devices/lab_pin.sym} 800 2430 0 0 {name=l168 lab=vcmo}
-T {2 pF decoupling, bottom plate on vcmo} 780 2450 0 0 0.2 0.2 {}
+T {four units, half to MQ1 and half down R3} -20 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 2400 0 0 {name=R3 W=1.41 L=19.7 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 2370 0 0 {name=l169 lab=ctop}
+C {devices/lab_pin.sym} 200 2430 0 0 {name=l170 lab=vcmo}
+C {devices/lab_pin.sym} 180 2400 0 0 {name=l171 lab=vssa}
+T {ctop above vcmo by the cascode vsd, a drop that grows with vdsat as R1 sets it} 180 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2400 0 0 {name=MO2 L=0.5 W=48 nf=12 mult=1 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 2370 0 0 {name=l156 lab=vcmo}
+C {devices/lab_pin.sym} 380 2400 0 0 {name=l157 lab=vcmo}
+C {devices/lab_pin.sym} 420 2430 0 0 {name=l158 lab=oload}
+C {devices/lab_pin.sym} 420 2400 0 0 {name=l159 lab=vssa}
+T {cascode type at under a third of its density, whose falling vgs offsets the rising drop on R6 over temperature} 380 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 2400 0 0 {name=R6A W=0.35 L=1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 2370 0 0 {name=l160 lab=oload}
+C {devices/lab_pin.sym} 600 2430 0 0 {name=l161 lab=vssa}
+C {devices/lab_pin.sym} 580 2400 0 0 {name=l162 lab=vssa}
+T {R6A and R6B in parallel for two units} 580 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 2400 0 0 {name=R6B W=0.35 L=1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 2370 0 0 {name=l172 lab=oload}
+C {devices/lab_pin.sym} 700 2430 0 0 {name=l173 lab=vssa}
+C {devices/lab_pin.sym} 680 2400 0 0 {name=l174 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=MO3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 2370 0 0 {name=l163 lab=vcmo}
+C {devices/lab_pin.sym} 780 2400 0 0 {name=l164 lab=enb}
+C {devices/lab_pin.sym} 820 2430 0 0 {name=l165 lab=vssa}
+C {devices/lab_pin.sym} 820 2400 0 0 {name=l166 lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 2400 0 0 {name=C2 model=cap_mim_m3_1 W=22.3 L=22.3 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 2370 0 0 {name=l167 lab=vssa}
+C {devices/lab_pin.sym} 1000 2430 0 0 {name=l168 lab=vcmo}
+T {2 pF decoupling, bottom plate on vcmo} 980 2450 0 0 0.2 0.2 {}
