@@ -472,3 +472,42 @@ current through the drop on R3 and R4, and with the output common mode
 through the CMFB diode MDB, and a cascode bias referred to the output common
 mode rather than to ``vdda`` would be needed to close it. The case is listed
 in ``signoff/pending``.
+
+PMOS cascode at fs_hot_plow, second attempt
+-------------------------------------------
+
+The note above left the PMOS cascode at 0.027 V in the worst of 16 seeds at
+fs, 85 C and 1.71 V with the passives low. Its source-drain voltage was the
+supply less the drop of the reference current on R3 and R4 less the output
+common mode. That drop grows with temperature faster than the cascode's
+saturation voltage at fs, and it carried the spread of the reference current.
+``vcasp`` now comes from a replica of the cascode whose source stands one
+drop of R3 above ``vcmo`` (``doc/bias.rst``, vcasp), and the input pair takes
+what the supply leaves. On commit 17c2163 the same command with ``ff_hot``
+and ``ss_hot_plow`` added gives at least 0.061 V in every seed, and the
+cascode keeps 0.106 V at fs, 85 C and 1.71 V (``doc/bias.rst``, Headroom).
+
+Replica path through R2 when disabled
+-------------------------------------
+
+With the cascode replica on ``vcmo``, MC3 sat in triode at every corner and
+was taken out. With its gate on ``vcasp``, MC3 had also cut the path from
+``vdda`` through R2, MC1 and the clamp MC7 when the block was disabled. The
+first switch put in its place, a pfet_01v8_lvt of 32 um by 0.35 um between
+MC1 and ``shift`` with its gate on ``enb``, leaked 3.8 uA, and MQ1, held
+between ``vcasp`` pulled to ``vdda`` and ``ctop`` at ground, leaked 1.0 uA
+more. That was a scratch operating point of the disabled bias cell at ff,
+85 C and 1.89 V on the working tree before commit 17c2163. The low-threshold
+switch with the whole supply across it leaked through its short channel. MC9
+is now a pfet_01v8 at the top of R2, which has the whole supply as its gate
+drive when on, and MQ3 pulls ``vcasp`` to ``vssa``. The disabled cell draws
+0.19 uA at the same point.
+
+Four-finger cell at L = 0.15 um
+-------------------------------
+
+On the working tree before commit 17c2163, ``make layout`` stopped with "no
+m1 under -133 801 -131 900 in arasha_pfet_01v8_w8p0_l0p15_f4" when MC9 was
+drawn as one cell of four fingers. The script finds each gate pad from the
+finger pitch, and in that cell its probe met no metal 1. Every other cell at
+L = 0.15 um has a single finger. MC9 is drawn as four cells of one finger.

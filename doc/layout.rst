@@ -11,7 +11,7 @@ writes the flat extracted netlist to ``build/extracted/arasha_core.spice``
 ``signoff/arasha_core.toml`` simulate that netlist as it is.
 
 Magic extracts each finger of a drawn array as a transistor of its own, so the
-extracted netlist holds 386 transistors where the three schematics hold 53.
+extracted netlist holds 371 transistors where the three schematics hold 53.
 ``make extract`` therefore also writes
 ``build/extracted/arasha_core.merged.spice`` with ``scripts/merge_fingers.py``,
 and the benches of ``signoff/arasha.toml`` simulate that one (its ``extracted``
@@ -32,8 +32,8 @@ Floor plan
 From left to right the core holds the decoupling capacitors, the bias, the
 CMFB and the opamp. Under them runs a bus of metal 2 lines for the nets that
 join blocks: ``vssa``, ``vdda``, ``vcmi``, ``vcasp``, ``vcasn``, ``vbp``,
-``vcmo``, the bias node ``shift`` and ``vcmfb``, the last nearest the blocks
-so that its drops are the shortest.
+``vcmo``, the bias nodes ``ctop``, ``ptop`` and ``shift``, and ``vcmfb``, the
+last nearest the blocks so that its drops are the shortest.
 
 Each block is a stack of groups, and each group is one or two lines of device
 cells inside a guard ring (p+ taps on ``vssa`` around NMOS devices and
@@ -100,12 +100,12 @@ drops them.
      - each an ABBA line
    * - bias PMOS mirror on ``vbp`` and ``vbuf`` (M3, M4, MR1, MB1, MN1, MO1)
      - one line, each device's units spread evenly over the left half and
-       mirrored into the right, MO1 (one unit) at the centre
+       mirrored into the right
    * - bias NMOS mirror on ``vn`` (M1, M2, MB2)
      - one line, spread and mirrored in the same way
    * - replica sink mirror on ``vsink`` (MR2, MQ2, MC6, MC2)
      - one line, spread and mirrored in the same way
-   * - resistors R1A, R1B, R6 and the replica resistors R2A, R2B, R3, R4, R5
+   * - resistors R1A, R1B, R6A, R6B and the replica resistors R2A, R2B, R3, R5
      - straight res_high_po segments joined in metal, the replica resistors
        in a line of their own at the foot of the opamp
 
@@ -133,7 +133,7 @@ finger width and length, and they are bias devices in the opamp's lines:
      - input pair
      - 6.86 um by 0.35 um
      - centre of both input pair lines
-   * - MQ1, MC3
+   * - MQ1
      - PMOS cascodes
      - 9.14 um by 0.5 um
      - both ends of both cascode lines
@@ -187,6 +187,9 @@ labelled too.
    * - ``xbias_shift``
      - metal 2, bus
      - the ``vcmi`` loop node, ``xbias/shift`` in the schematic
+   * - ``xbias_ctop``, ``xbias_ptop``
+     - metal 2, bus
+     - the top of the ``vcmo`` stack and of R2
    * - ``xbias_rs``
      - metal 3, bias column
      - the reference node, ``xbias/rs`` in the schematic
@@ -201,7 +204,7 @@ Results
 -------
 
 Figures of ``signoff run signoff/arasha_core.toml -j 2`` after ``make layout
-extract`` on commit 9ac24fc, which ended in SIGNOFF PASS, and of each net's
+extract`` on commit 17c2163, which ended in SIGNOFF PASS, and of each net's
 total extracted capacitance to every other net in
 ``build/extracted/arasha_core.spice`` of the same build.
 
@@ -215,29 +218,30 @@ total extracted capacitance to every other net in
    * - LVS
      - match
    * - area
-     - 42172 um²
+     - 37941 um²
    * - extracted wiring capacitance, all nets
-     - 2438 fF
+     - 2446 fF
    * - ``outp``, ``outn``
-     - 85.16 fF, 85.39 fF
+     - 81.36 fF, 81.37 fF
    * - ``inp``, ``inn``
-     - 16.97 fF, 17.30 fF
+     - 15.85 fF, 16.20 fF
    * - ``xopamp/d1``, ``xopamp/d2``
-     - 89.54 fF, 89.88 fF
+     - 86.02 fF, 86.52 fF
    * - ``xopamp/s5``, ``xopamp/s6``
-     - 31.73 fF, 30.72 fF
+     - 29.80 fF, 29.02 fF
    * - ``vcmfb``
-     - 48.88 fF
+     - 48.27 fF
    * - bias error 1 us after enable, worst of the four corners
-     - 1.2e-8 % (ss_cold)
+     - 1.8e-8 % (tt)
    * - bias error 1 us after a 10 us supply ramp, worst of the four corners
-     - 1.2e-8 % (tt)
+     - 1.7e-8 % (tt)
 
 The wiring capacitances include the coupling between the source and drain
-stripes of multi-finger devices. Of the 85 fF on each output, 35 fF is to its
-PMOS cascode source (``d1`` or ``d2``), 11 fF to its NMOS cascode source and
-10 fF to ``vcasp``. The earlier drawing, with the opamp's columns on one side,
-had 66.0 fF on ``outp`` and 74.7 fF on ``outn``.
+stripes of multi-finger devices. Of the 81 fF on each output, 34 fF is to its
+PMOS cascode source (``d1`` or ``d2``), 10 fF to its NMOS cascode source and
+10 fF to ``vcasp``. The drawing of commit 9ac24fc, with MC3 beside MQ1 in the
+cascode lines, had 85.16 fF and 85.39 fF, and the earlier drawing with the
+opamp's columns on one side had 66.0 fF on ``outp`` and 74.7 fF on ``outn``.
 
 The start-up bench of this configuration (``bench/core_startup.sp``) runs the
 core alone, loaded with kit devices: the current sources of both input
@@ -266,8 +270,8 @@ Planted faults
      - the ``bias_enable`` row, in ``signoff/arasha.toml``
 
 With the layout fault every port keeps its drawn shapes, and LVS refuses the
-layout on the device comparison. Its text in a run of ``signoff run
-signoff/arasha_core.toml --only lvs`` on a patched copy names the two diodes:
+layout on the device comparison. Its text in the fault stage of ``signoff run
+signoff/arasha_core.toml`` on commit 17c2163 names the two diodes:
 the layout's two nfet_01v8_lvt devices on each other's drain and the
 schematic's ``xcmfb/XMDA`` on ``xcmfb/na xcmfb/na vssa`` and ``xcmfb/XMDB`` on
 ``vcmfb vcmfb vssa``.
