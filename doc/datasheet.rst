@@ -114,9 +114,12 @@ Operating conditions
      - 50 ohm on each input, and 50 ohm on the clock
 
 The output common mode is the input common mode plus the level shift of the
-buffers' source followers, 0.55 V at tt and up to 0.82 V at ss and -40 C, so it
-lies between about 0.85 V and 1.12 V. The followers' gain of about 0.95 is the
-reason for the 1.1 Vpp input swing.
+buffers' source followers, 0.55 V at tt and up to 0.82 V at ss and -40 C, so at
+the four sign-off corners it lies between about 0.85 V and 1.12 V. With fast
+transistors at 85 C and 1.71 V, which the supply and temperature ranges allow,
+the shift is smallest and the output common mode sits below 0.85 V; this
+datasheet gives no figure for it there. The followers' gain of about 0.95 is
+the reason for the 1.1 Vpp input swing.
 
 The sign-off corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot
 (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Resistors and capacitors are at
@@ -215,6 +218,15 @@ every block is a schematic. "Model" is the real-number model fitted at tt
 flow of the phase generator (``doc/flow.rst``). Every figure comes from the
 clean-clone ``.ci/run`` on commit a834fc6 (``signoff run
 signoff/arasha.toml``, the run of the README).
+
+The performance, power and noise tables and the plots are of commit a834fc6.
+After it the bias cell, the opamp, the drawn core and the top level changed,
+the loop bench came to run at three held levels and the long benches to
+co-simulate the phase generator, and these tables were not rerun on the
+present circuit. The core's ``vdda`` current at tt rose from 0.831 mA
+(``doc/bias.rst`` on commit a834fc6) to 1.132 mA (``doc/bias.rst`` now), so
+the supply power rows are low by about 0.5 mW at tt and the ``vdda`` current
+rows by about 0.3 mA.
 
 .. list-table::
    :header-rows: 1
@@ -513,8 +525,8 @@ Area
 ----
 
 The drawn core (opamp, CMFB and bias, with the 4 pF and 2 pF decoupling of
-``vcmi`` and ``vcmo``) takes 37252 um² (``doc/layout.rst``, and the
-``signoff run signoff/arasha_core.toml`` of the run on commit a834fc6). The buffers,
+``vcmi`` and ``vcmo``) takes 37941 um² (``doc/layout.rst``, from
+``signoff run signoff/arasha_core.toml`` on commit 17c2163). The buffers,
 switches, phase generator, Cs and Co are not drawn yet, so the block has no
 total area.
 

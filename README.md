@@ -55,11 +55,13 @@ that the loop bench can open both loops outside the drawn core.
 The datasheet, with pins, timing, power and plots, is `doc/datasheet.rst`.
 
 Figures of one clean-clone `.ci/run` on 2026-12-21, on commit a834fc6. The
-commits after it change documents and `signoff/pending`, and one removes
-unused code from the model (an in-phase term that was always zero, an unused
-option and a Python copy of the loop time constant); rerun from that run's
-parameter table, the model prints the same 79.404 dB and 66.406 dB, and the
-unit tests pass. `.ci/run` was not run again after it.
+tables below are of that commit. After it the bias cell, the opamp, the drawn
+core and the top level changed, the loop bench came to run at three held
+levels and the long benches to co-simulate the phase generator, and the
+tables were not rerun on the present circuit. The core's vdda current at tt
+rose from 0.831 mA (`doc/bias.rst` on commit a834fc6) to 1.132 mA
+(`doc/bias.rst` now), so the supply power below is low by about 0.5 mW at tt,
+and the vdda current of the datasheet by about 0.3 mA.
 `signoff run signoff/arasha.toml` ended in `SIGNOFF PASS` and
 `signoff run signoff/arasha_core.toml` in `SIGNOFF PASS` (DRC, LVS,
 extraction, the core's start-up rows at the four corners, and the layout
@@ -67,7 +69,8 @@ fault caught). Every row of both configurations is met at every corner, with
 the goal that the model agrees with the transistors within 3 dB, and the
 start-up, model and logic faults were caught. What stays open is listed in
 `signoff/pending`: the device stress at the switch edges and the CI time,
-each after three recorded attempts. signoff judges neither, so neither
+each after three recorded attempts, and the front end and the macro, not
+drawn yet. signoff judges neither the stress nor the CI time, so neither
 shows in its verdict.
 
 Every bench of `signoff/arasha.toml` simulates the extracted netlist of the
@@ -117,9 +120,9 @@ netlist in place of its three schematics. The headroom bench alone reads the
 three schematic cells, because device parameters such as Vdsat cannot be
 reached in the extraction. `signoff/arasha_core.toml` judges DRC, LVS,
 extraction, the start-up bench of the core alone with its loads as kit
-devices, and the layout fault. The drawn core takes 37252 um². The floor
-plan, the matching, the labelled nets and the extracted wire loads are in
-`doc/layout.rst`, and a picture is in `doc/arasha_core.png`.
+devices, and the layout fault. The drawn core takes 37941 um² (commit
+17c2163). The floor plan, the matching, the labelled nets and the extracted
+wire loads are in `doc/layout.rst`, and a picture is in `doc/arasha_core.png`.
 
 ![arasha_core](doc/arasha_core.png)
 
