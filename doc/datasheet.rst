@@ -219,14 +219,13 @@ flow of the phase generator (``doc/flow.rst``). Every figure comes from the
 clean-clone ``.ci/run`` on commit a834fc6 (``signoff run
 signoff/arasha.toml``, the run of the README).
 
-The performance, power and noise tables and the plots are of commit a834fc6.
-After it the bias cell, the opamp, the drawn core and the top level changed,
-the loop bench came to run at three held levels and the long benches to
-co-simulate the phase generator, and these tables were not rerun on the
-present circuit. The core's ``vdda`` current at tt rose from 0.831 mA
-(``doc/bias.rst`` on commit a834fc6) to 1.132 mA (``doc/bias.rst`` now), so
-the supply power rows are low by about 0.5 mW at tt and the ``vdda`` current
-rows by about 0.3 mA.
+After that commit the bias cell, the opamp, the drawn core and the top level
+changed, the loop bench came to run at three held levels and the long benches
+to co-simulate the phase generator. Neither this table nor the power and noise
+tables and the plots below were rerun on the present circuit. The core's
+``vdda`` current at tt rose from 0.831 mA (``doc/bias.rst`` on commit a834fc6)
+to 1.132 mA (``doc/bias.rst`` now), so the supply power rows are low by about
+0.5 mW at tt and the ``vdda`` current rows by about 0.3 mA.
 
 .. list-table::
    :header-rows: 1
