@@ -511,3 +511,19 @@ m1 under -133 801 -131 900 in arasha_pfet_01v8_w8p0_l0p15_f4" when MC9 was
 drawn as one cell of four fingers. The script finds each gate pad from the
 finger pitch, and in that cell its probe met no metal 1. Every other cell at
 L = 0.15 um has a single finger. MC9 is drawn as four cells of one finger.
+
+Co-simulated counter lost in a checkout path with capitals
+----------------------------------------------------------
+
+A clean-clone ``.ci/run`` on commit e5a1796 in a folder that ``mktemp -d``
+named ``/tmp/tmp.5na81idMAn`` failed ``model_sfdr``: the ramp deck of the
+model bench printed "/tmp/tmp.5na81idman/main/build/cosim/arasha_phases_cosim.vvp:
+Unable to open input file", the counter gave no phases and the first measure
+failed. ngspice folds the ``sim_args`` string of a ``d_cosim`` model to lower
+case, and ``scripts/model_bench.py`` wrote the absolute path of the build
+there. The tone, settle and offset decks passed, because signoff links each
+build into the run folder under a lower-case name. The model bench now does the
+same: it links each ``.vvp`` into its run folder under its lower-case name and
+names it relative to that folder, and it stops when the build is missing. In
+the same folder, ``signoff sim signoff/arasha.toml model --corner tt`` then
+gave 79.745 dB of model SFDR.

@@ -19,6 +19,7 @@ DECKS = ["ramp", "track", "loop", "noise", "slew"]
 TONE = 9.375e6
 RECORDS = {"short": (64, 15, False), "long": (1024, 239, True)}
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE)
+COSIM_ARGS = re.compile(r'sim_args=\["([^"]+)"\]')
 
 
 def deck_text(name, header, netlist):
@@ -46,9 +47,29 @@ def deck_text(name, header, netlist):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
+def link_cosim(text, folder):
+    """The deck with each d_cosim .vvp linked into the folder under a lower-case name.
+
+    ngspice folds the sim_args string to lower case, so an absolute path through a
+    folder with capitals in its name would name a file that does not exist.
+    """
+    def link(match):
+        target = match.group(1)
+        if not os.path.isfile(target):
+            raise FitError(f"no co-simulation build {target}: run make cosim")
+        name = os.path.basename(target).lower()
+        path = os.path.join(folder, name)
+        if os.path.lexists(path):
+            os.remove(path)
+        os.symlink(target, path)
+        return f'sim_args=["./{name}"]'
+
+    return COSIM_ARGS.sub(link, text)
+
+
 def run_deck(name, header, netlist, folder):
     """The deck of bench/model run in the folder, with its log."""
-    text = deck_text(name, header, netlist)
+    text = link_cosim(deck_text(name, header, netlist), folder)
     deck_path = os.path.join(folder, f"{name}.sp")
     log_path = os.path.join(folder, f"{name}.log")
     with open(deck_path, "w") as deck:

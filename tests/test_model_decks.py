@@ -49,3 +49,37 @@ def test_ramp_deck_of_the_project():
     assert re.search(r"^\.subckt arasha_phases_cosim ", text, re.M)
     relative = [line for line in text.splitlines() if re.match(r"\s*\.include\s+[^/\s]", line, re.I)]
     assert relative == []
+
+
+def test_cosim_build_linked_under_lower_case_name(tmp_path):
+    build = tmp_path / "Checkout" / "build"
+    build.mkdir(parents=True)
+    (build / "Counter.vvp").write_text("vvp image\n")
+    (build / "pair.vvp").write_text("vvp pair image\n")
+    folder = tmp_path / "Run"
+    folder.mkdir()
+    text = (
+        "case title\n"
+        f'.model m d_cosim simulation="ivlng" sim_args=["{build}/Counter.vvp"]\n'
+        f'.model p d_cosim sim_args=["{build}/pair.vvp"]\n'
+        "r1 a b 1k\n"
+    )
+    lines = model_bench.link_cosim(text, str(folder)).splitlines()
+    assert lines == [
+        "case title",
+        '.model m d_cosim simulation="ivlng" sim_args=["./counter.vvp"]',
+        '.model p d_cosim sim_args=["./pair.vvp"]',
+        "r1 a b 1k",
+    ]
+    assert (folder / "counter.vvp").read_text() == "vvp image\n"
+    assert (folder / "pair.vvp").read_text() == "vvp pair image\n"
+    # a second run in the same folder replaces the links
+    model_bench.link_cosim(text, str(folder))
+    assert (folder / "counter.vvp").resolve() == (build / "Counter.vvp").resolve()
+
+
+def test_cosim_build_missing_fails(tmp_path):
+    text = f'.model m d_cosim sim_args=["{tmp_path}/build/absent.vvp"]\n'
+    with pytest.raises(model_bench.FitError, match="no co-simulation build .*absent.vvp"):
+        model_bench.link_cosim(text, str(tmp_path))
+    assert list(tmp_path.iterdir()) == []
