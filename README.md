@@ -126,33 +126,35 @@ wire loads are in `doc/layout.rst`, and a picture is in `doc/arasha_core.png`.
 
 ![arasha_core](doc/arasha_core.png)
 
-Time of each bench in the clean-clone run above (commit a834fc6), seven
-single-threaded simulations side by side for the models configuration and one
-for the drawn core's. The whole `.ci/run` took 2368 s (39.5 minutes) of wall time, against
-the specification's aim of 30 minutes; the spec stage of
-`signoff/arasha.toml` took 2064 s (34.4 minutes) of it and the fault stage
-260 s. Simulations of other work, up to two at a time, shared the machine
-during part of the run.
+CI time, from one clean-clone `.ci/run` on commit ee8e044 (8 cores, nothing
+else running, timed by `/usr/bin/time`): 1213 s (20.2 minutes) of wall time
+and 98.9 CPU minutes for the whole run, build included. The build and the
+unit tests took about 2.5 minutes, `signoff/arasha_core.toml` about 1 minute,
+and `signoff/arasha.toml`, with eight single-threaded simulations side by
+side, 16.7 minutes: 851 s for the spec stage and 152 s for the fault stage.
+That is within the specification's aim of 30 minutes and 0.2 minutes and
+8.9 CPU minutes over the budget of 20 minutes and 90 CPU minutes; the
+`ci_time` row of `signoff/pending` holds it. The times of each bench below
+are read from the first and last files of each run's folder.
 
-| bench | what it runs | one run | all runs, CPU min |
+| bench | what it runs | one run | all runs, min |
 |---|---|---|---|
-| tone | 64 samples after 150 ns, whole SHA, extracted core | 28.5 to 31.8 min | 119 |
-| settle | two whole SHAs, 232 ns, extracted core | 10.5 to 12.9 min | 47 |
-| offset | whole SHA, 170 ns, 16 mismatch samples at tt | 2.5 to 3.5 min | 47 |
-| model | ramp through the whole SHA, tracking, loop, noise and slew runs, then the model in Icarus | 5.0 min | 5 |
-| flow | ORFS on the phase generator, slow and fast corners | 2.9 min | 3 |
-| loop, headroom, startup, switches, timing, buffer, phases, logic | short benches | under a minute | 7 |
-| fault stage | the start-up, model and logic faults, each rebuilt and rerun at its row's corners | 260 s in all | |
-| drawn core | DRC, LVS, extraction, start-up at four corners, layout fault | about 3.5 min in all | |
+| tone | 64 samples after 150 ns, whole SHA, extracted core, co-simulated phases | 8.3 to 9.1 min | 35.1 |
+| offset | whole SHA, 170 ns, 16 mismatch samples at tt, co-simulated phases | 0.6 to 1.2 min | 13.6 |
+| settle | two whole SHAs, 232 ns, extracted core, co-simulated phases | 2.9 to 3.3 min | 12.6 |
+| loop | the hold at three levels, then the AC runs | 1.3 to 1.9 min | 6.1 |
+| power | whole SHA at tt with the phase generator at transistor level | 6.0 min | 6.0 |
+| model | ramp through the whole SHA, tracking, loop, noise and slew runs, then the model in Icarus | 3.8 min | 3.8 |
+| headroom | schematic cells at four temperature and supply ends of each corner, 16 mismatch samples at ss_cold and ff_cold | under 0.1 min | 3.7 |
+| flow | ORFS on the phase generator, slow and fast corners | 2.7 min | 2.7 |
+| phases, switches, timing, buffer, startup, logic | short benches | under a minute | 6.4 |
+| fault stage | the start-up, model and logic faults | 152 s in all | |
 
-The times are wall times of runs that shared the machine; a tone run takes
-about 1.9 times as long beside seven other simulations as beside one
-(a 200 ns slice at tt on the schematic core, 158 s against 85 s). About 230 CPU
-minutes of such runs on seven cores cannot finish in 30 minutes. What was
-tried, with its figure, is in the `ci_time` row of `signoff/pending`.
+Before the long benches co-simulated the phase generator, a profile of a
+40 ns slice of the tone bench on the schematic core put about four fifths of
+the time into the 334 transistors of the phase generator, and the clean-clone
+run on commit a834fc6 took 39.5 minutes.
 
-In a profile of a 40 ns slice of the tone bench on the schematic core, about
-four fifths of the time went into the 334 transistors of the phase generator.
 The tone deck keeps `reltol=1e-4`: single tone runs at tt on commit 233d7a1
 (before the bias and cascode changes) with 3e-4 and 1e-3 gave 81.2 and 73.5
 dB of SFDR against 83.3 dB at 1e-4,
