@@ -126,29 +126,31 @@ wire loads are in `doc/layout.rst`, and a picture is in `doc/arasha_core.png`.
 
 ![arasha_core](doc/arasha_core.png)
 
-CI time, from one clean-clone `.ci/run` on commit ee8e044 (8 cores, nothing
-else running, timed by `/usr/bin/time`): 1213 s (20.2 minutes) of wall time
-and 98.9 CPU minutes for the whole run, build included. The build and the
-unit tests took about 2.5 minutes, `signoff/arasha_core.toml` about 1 minute,
+CI time, from one clean-clone `.ci/run` on commit cfb7ea5 (8 cores, nothing
+else running, timed by `/usr/bin/time`): 1074 s (17.9 minutes) of wall time
+and 83.8 CPU minutes for the whole run, build included. The build and the
+unit tests took about 2.3 minutes, `signoff/arasha_core.toml` about 1 minute,
 and `signoff/arasha.toml`, with eight single-threaded simulations side by
-side, 16.7 minutes: 851 s for the spec stage and 152 s for the fault stage.
-That is within the specification's aim of 30 minutes and 0.2 minutes and
-8.9 CPU minutes over the budget of 20 minutes and 90 CPU minutes; the
-`ci_time` row of `signoff/pending` holds it. The times of each bench below
-are read from the first and last files of each run's folder.
+side, 14.6 minutes: 740 s for the spec stage and 136 s for the fault stage.
+That is within the specification's aim of 30 minutes and the budget of 20
+minutes and 90 CPU minutes. The run before it, on commit ee8e044 with the
+same circuits and benches, took 20.2 minutes and 98.9 CPU minutes, over that
+budget; the `ci_time` row of `signoff/pending` holds both. The times of each
+bench below are read from the first and last files of each run's folder in
+the run on commit cfb7ea5.
 
 | bench | what it runs | one run | all runs, min |
 |---|---|---|---|
-| tone | 64 samples after 150 ns, whole SHA, extracted core, co-simulated phases | 8.3 to 9.1 min | 35.1 |
-| offset | whole SHA, 170 ns, 16 mismatch samples at tt, co-simulated phases | 0.6 to 1.2 min | 13.6 |
-| settle | two whole SHAs, 232 ns, extracted core, co-simulated phases | 2.9 to 3.3 min | 12.6 |
-| loop | the hold at three levels, then the AC runs | 1.3 to 1.9 min | 6.1 |
-| power | whole SHA at tt with the phase generator at transistor level | 6.0 min | 6.0 |
-| model | ramp through the whole SHA, tracking, loop, noise and slew runs, then the model in Icarus | 3.8 min | 3.8 |
-| headroom | schematic cells at four temperature and supply ends of each corner, 16 mismatch samples at ss_cold and ff_cold | under 0.1 min | 3.7 |
-| flow | ORFS on the phase generator, slow and fast corners | 2.7 min | 2.7 |
-| phases, switches, timing, buffer, startup, logic | short benches | under a minute | 6.4 |
-| fault stage | the start-up, model and logic faults | 152 s in all | |
+| tone | 64 samples after 150 ns, whole SHA, extracted core, co-simulated phases | 6.8 to 7.5 min | 28.8 |
+| settle | two whole SHAs, 232 ns, extracted core, co-simulated phases | 2.6 to 3.0 min | 11.3 |
+| offset | whole SHA, 170 ns, 16 mismatch samples at tt, co-simulated phases | 0.6 to 1.0 min | 10.7 |
+| power | whole SHA at tt with the phase generator at transistor level | 5.6 min | 5.6 |
+| loop | the hold at three levels, then the AC runs | 1.2 to 1.4 min | 5.2 |
+| model | ramp through the whole SHA, tracking, loop, noise and slew runs, then the model in Icarus | 3.3 min | 3.3 |
+| headroom | schematic cells at four temperature and supply ends of each corner, 16 mismatch samples at ss_cold and ff_cold | under 0.1 min | 2.9 |
+| flow | ORFS on the phase generator, slow and fast corners | 2.4 min | 2.4 |
+| phases, switches, timing, buffer, startup, logic | short benches | under a minute | 5.5 |
+| fault stage | the start-up, model and logic faults | 136 s in all | |
 
 Before the long benches co-simulated the phase generator, a profile of a
 40 ns slice of the tone bench on the schematic core put about four fifths of
